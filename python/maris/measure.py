@@ -15,11 +15,11 @@ PERIODS = 8
 TARGET_HZ = 1e6
 
 
-def analyse(time, value, f0=None, tone=None):
+def analyse(time, value, f0=None, tone=None, periods=PERIODS):
     """THD, amplitude, frequency and the supply-spur lines of one record."""
     if f0 is None:
         f0 = spectrum.crossing_frequency(time, value)
-    window_time, window_value = spectrum.last_periods(time, value, f0, PERIODS)
+    window_time, window_value = spectrum.last_periods(time, value, f0, periods)
     extra = () if tone is None else (tone - f0, tone, tone + f0)
     amplitudes = spectrum.harmonic_amplitudes(window_time, window_value, f0, extra)
     fundamental = amplitudes[0]
@@ -45,6 +45,7 @@ def main(argv=None):
     parser.add_argument("--trim-from", type=float, default=0.0,
                         help="analyse only the record after this time, s")
     parser.add_argument("--tone", type=float, default=2.5e6)
+    parser.add_argument("--periods", type=int, default=PERIODS)
     args = parser.parse_args(argv)
 
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
@@ -55,7 +56,7 @@ def main(argv=None):
         if len(time) < 100:
             raise spectrum.WaveformError(f"{path}: too few samples after {args.trim_from} s")
         tone = args.tone if args.bench == "spur" else None
-        figures = analyse(time, value, args.f0, tone)
+        figures = analyse(time, value, args.f0, tone, args.periods)
     except spectrum.WaveformError as error:
         print(f"maris.measure: {error}", file=sys.stderr)
         return 1
