@@ -37,9 +37,9 @@ plots:
 clean:
 	rm -rf build
 
-# trim search for co-simulation in the chip and spur benches
-build/logic/trim_search.vvp: rtl/trim_search.sv
+# trim search for co-simulation in the chip bench
+build/logic/trim_search.vvp: rtl/trim_search.sv benches/trim_search_cosim.sv
 	@mkdir -p build/logic
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s trim_search_cosim -o $@ $^
 
 netlists: build/logic/trim_search.vvp

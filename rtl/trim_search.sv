@@ -5,12 +5,16 @@
 // counting both CLK12 edges over a 12-cycle window (72 edges at 12 MHz); a count
 // above 72 clears the bit. A sixth window measures the other code of the pair
 // {c, c+1} and we keep the one whose count lies nearer 72, then raise DONE and hold.
+// The Johnson counter is held in reset (count_rn low) from the first CLK4M edge
+// after reset until DONE, so only the ring and DAC switch while we count; without
+// CLK4M the hold never starts and the counter runs at code 16.
 module trim_search (
     input  logic       clk4m,
     input  logic       rst_n,
     input  logic       clk12,
     output logic [4:0] trim,
-    output logic       done
+    output logic       done,
+    output logic       count_rn
 );
 
     localparam logic [7:0] TARGET = 8'd72;
@@ -28,6 +32,9 @@ module trim_search (
     logic       upper_known;
     logic       stepped_up;
     logic [7:0] known_count;
+    logic       hold;
+
+    assign count_rn = rst_n && !hold;
 
     // edge counters, one synchroniser each
     logic [2:0] sync_rise, sync_fall;
@@ -72,18 +79,21 @@ module trim_search (
             window      <= 1'b0;
             trim        <= 5'b10000;
             done        <= 1'b0;
+            hold        <= 1'b0;
             upper_known <= 1'b0;
             stepped_up  <= 1'b0;
             known_count <= '0;
         end else begin
             cycles <= cycles + 4'd1;
             case (state)
-                WAIT:
+                WAIT: begin
+                    hold <= 1'b1;
                     if (cycles == WAIT_CYCLES - 1) begin
                         state  <= COUNT;
                         cycles <= '0;
                         window <= 1'b1;
                     end
+                end
 
                 COUNT:
                     if (cycles == COUNT_CYCLES - 1) begin
@@ -113,6 +123,7 @@ module trim_search (
                             if (upper_known && distance(known_count) < distance(total)) trim <= trim + 5'd1;
                             if (stepped_up && distance(known_count) <= distance(total)) trim <= trim - 5'd1;
                             done <= 1'b1;
+                            hold <= 1'b0;
                         end
                     end
 

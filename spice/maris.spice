@@ -1,5 +1,5 @@
 * maris: analog macro of the 1 MHz harmonic-cancellation sine source
-.subckt maris VDD VSS VREF RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK12 OUT
+.subckt maris VDD VSS VREF COUNT_RN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK12 OUT
 
 * references and regulated rail
 Xbias VDD VSS ib_amp ib_ldo ib_iref bias
@@ -12,7 +12,7 @@ Xring VREG VSS idac VREG osc ring
 Xlshift VDD VREG VSS osc CLK12 lshift
 
 * phases, weighting and filter
-Xcount VDD VSS CLK12 RST_N q1 q2 q3 q4 q5 q6 johnson6
+Xcount VDD VSS CLK12 COUNT_RN q1 q2 q3 q4 q5 q6 johnson6
 Xdrivers VDD VREG VSS q1 q2 q3 q4 q5 p1 p2 p3 p4 p5 drivers
 Xnet VSS p1 p2 p3 p4 p5 x rnet
 Xlpf VDD VSS ib_amp VREF x OUT lpf

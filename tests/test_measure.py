@@ -133,6 +133,14 @@ def test_short_record_fails(tmp_path, monkeypatch, capsys):
     assert "shorter than 8 periods" in capsys.readouterr().err
 
 
+def test_hc_takes_the_periods_it_is_given(tmp_path, monkeypatch, capsys):
+    time, value = record(periods=5)
+    write(tmp_path / "out.txt", time, value)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["hc", "--f0", "1e6", "--periods", "4"]) == 0
+    assert measure.main(["hc", "--f0", "1e6", "--periods", "6"]) == 1
+
+
 def test_printed_figures(tmp_path, monkeypatch, capsys):
     time, value = record(harmonics={2: -60.0})
     write(tmp_path / "out.txt", time, value)
@@ -141,3 +149,86 @@ def test_printed_figures(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["thd_dbc"]) == pytest.approx(-60.0, abs=0.1)
     assert float(printed["amplitude_mvpp"]) == pytest.approx(400.0, abs=0.5)
+
+
+# chip: the window after DONE
+
+def chip_record(f0=0.96e6, done_at=30.45e-6, end=36.6e-6, harmonics=None, lines=None,
+                before_uw=900.0, after_uw=250.0, step=2e-9):
+    """OUT from t = 0, DONE rising at done_at, supply power stepping down at DONE."""
+    time = np.arange(0, end, step)
+    value = 0.6 + 0.2 * np.sin(2 * np.pi * f0 * time)
+    for k, level in (harmonics or {}).items():
+        value += 0.2 * 10 ** (level / 20) * np.sin(2 * np.pi * k * f0 * time + 0.3 * k)
+    for frequency, amplitude in (lines or {}).items():
+        value += amplitude * np.cos(2 * np.pi * frequency * time + 1.1)
+    # a burst before the window that a wrong window would pick up
+    value = np.where(time < done_at + 1e-6, value + 0.05 * np.sin(2 * np.pi * 3 * f0 * time), value)
+    done = np.where(time > done_at, 1.2, 0.0)
+    power = np.where(time > done_at + 1e-6, after_uw, before_uw) * 1e-6
+    rail = 0.88 + 2e-3 * np.exp(-(time - done_at) / 1e-6) * (time > done_at)
+    return time, value, done, power, rail
+
+
+def write_chip(path, time, *vectors):
+    np.savetxt(path, np.column_stack([column for vector in vectors for column in (time, vector)]))
+
+
+def test_chip_window_at_the_lowest_frequency_allowed(tmp_path, monkeypatch, capsys):
+    f0 = 0.96e6
+    lines = {2.5e6 - f0: 0.5e-3, 2.5e6: 1.0e-3, 2.5e6 + f0: 0.3e-3}
+    time, out, done, power, rail = chip_record(f0=f0, harmonics={2: -60.0}, lines=lines)
+    write_chip(tmp_path / "out.txt", time, out, done, power, rail)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["chip", "--settle", "1.5e-6", "--periods", "4"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["f0_mhz"]) == pytest.approx(0.96, abs=2e-5)
+    assert float(printed["freq_error_pct"]) == pytest.approx(4.0, abs=0.005)
+    assert float(printed["thd_dbc"]) == pytest.approx(-60.0, abs=0.1)
+    assert float(printed["amplitude_mvpp"]) == pytest.approx(400.0, abs=0.5)
+    assert float(printed["spur_dbc"]) == pytest.approx(20 * np.log10(1.0e-3 / 0.2), abs=0.2)
+    assert float(printed["spur_tone_mvpp"]) == pytest.approx(2.0, abs=0.05)
+    assert float(printed["power_uw"]) == pytest.approx(250.0, abs=0.5)
+    # only the supply lines, which are not periodic in f0, move the period means
+    assert abs(float(printed["out_drift_mv"])) < 0.2
+    # the rail's tail 2 mV e^-(t/1 us) after DONE, averaged over the first and
+    # the fourth period of the window (period 1.0417 us, from 1.5 us)
+    period = 1 / 0.96
+    first = 2 * (np.exp(-1.5) - np.exp(-1.5 - period)) / period
+    fourth = 2 * (np.exp(-1.5 - 3 * period) - np.exp(-1.5 - 4 * period)) / period
+    assert float(printed["vreg_drift_mv"]) == pytest.approx(fourth - first, abs=0.01)
+
+
+def test_chip_window_starts_after_done_not_at_the_end():
+    time, out, done, power, rail = chip_record(f0=1e6, done_at=20e-6)
+    figures = measure.analyse_after_done(time, out, done, power, 1.5e-6, 4)
+    assert figures["done_s"] == pytest.approx(20e-6, abs=3e-9)
+    assert figures["power_uw"] == pytest.approx(250.0, abs=0.5)
+    # the burst ends 1 us after DONE, so a window from DONE itself sees it
+    early = measure.analyse_after_done(time, out, done, power, 0.0, 4)
+    assert early["thd_dbc"] > -40
+    assert figures["thd_dbc"] < -80
+
+
+def test_chip_record_too_short_for_the_window_fails(tmp_path, monkeypatch, capsys):
+    time, out, done, power, rail = chip_record(f0=0.96e6, end=35.0e-6)
+    write_chip(tmp_path / "out.txt", time, out, done, power, rail)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["chip", "--periods", "4"]) == 1
+    assert "before 4 periods after DONE" in capsys.readouterr().err
+
+
+def test_chip_without_done_fails(tmp_path, monkeypatch, capsys):
+    time, out, done, power, rail = chip_record()
+    write_chip(tmp_path / "out.txt", time, out, 0 * done, power, rail)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["chip", "--periods", "4"]) == 1
+    assert "no rise" in capsys.readouterr().err
+
+
+def test_chip_with_a_missing_column_fails(tmp_path, monkeypatch, capsys):
+    time, out, done, power, rail = chip_record()
+    write_chip(tmp_path / "out.txt", time, out, done, power)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["chip", "--periods", "4"]) == 1
+    assert "expected 8 columns" in capsys.readouterr().err

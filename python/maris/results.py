@@ -2,32 +2,59 @@
 
     python -m maris.results build/signoff/maris > results.md
 
-Figures come from spec/values.csv. Each run's time is the span from its deck
-(run.sp) to the end of its log (run.log); ngspice runs on one thread, so this
-is its CPU time when the machine is not oversubscribed, and more when it is.
+Figures come from spec/values.csv. Each run's cost comes from the `rusage all`
+lines of its log: ngspice's analysis time (its own CPU count, one thread),
+transient timepoints, rejected timepoints and Newton iterations.
 """
 
 import csv
 import os
+import re
 import sys
 from collections import defaultdict
 
+USAGE = {
+    "seconds": r"Total analysis time \(seconds\) = ([0-9.eE+-]+)",
+    "timepoints": r"Transient timepoints = (\d+)",
+    "rejected": r"Rejected timepoints = (\d+)",
+    "iterations": r"Transient iterations = (\d+)",
+}
 
-def run_times(spec_dir):
-    """Seconds per bench and corner, mismatch samples summed."""
-    times = defaultdict(float)
+
+def run_usage(log):
+    """The last `rusage all` figures of one run log, or None where it has none."""
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    usage = {}
+    for name, pattern in USAGE.items():
+        found = re.findall(pattern, text)
+        if not found:
+            return None
+        usage[name] = float(found[-1])
+    return usage
+
+
+def run_costs(spec_dir):
+    """Usage per bench and corner, mismatch samples summed, runs without usage counted."""
+    costs = defaultdict(lambda: defaultdict(float))
     for bench in sorted(os.listdir(spec_dir)):
         bench_dir = os.path.join(spec_dir, bench)
         if not os.path.isdir(bench_dir):
             continue
         for run in os.listdir(bench_dir):
-            deck = os.path.join(bench_dir, run, "run.sp")
             log = os.path.join(bench_dir, run, "run.log")
-            if os.path.exists(deck) and os.path.exists(log):
-                corner = run.split("_sample_")[0]
-                key = (bench, corner + (" (mismatch)" if "_sample_" in run else ""))
-                times[key] += os.path.getmtime(log) - os.path.getmtime(deck)
-    return times
+            if not os.path.exists(log):
+                continue
+            corner = run.split("_sample_")[0]
+            key = (bench, corner + (" (mismatch)" if "_sample_" in run else ""))
+            usage = run_usage(log)
+            costs[key]["runs"] += 1
+            if usage is None:
+                costs[key]["without_usage"] += 1
+                continue
+            for name, value in usage.items():
+                costs[key][name] += value
+    return costs
 
 
 def main(argv):
@@ -50,10 +77,15 @@ def main(argv):
         print(f"| {row} | {where} | {shown} | {unit} | {netlist} |")
 
     print()
-    print("| bench | corner | run time, s |")
-    print("|---|---|---|")
-    for (bench, corner), seconds in sorted(run_times(spec_dir).items()):
-        print(f"| {bench} | {corner} | {seconds:.0f} |")
+    print("| bench | corner | runs | CPU s | timepoints | rejected | iterations |")
+    print("|---|---|---|---|---|---|---|")
+    for (bench, corner), cost in sorted(run_costs(spec_dir).items()):
+        runs = int(cost["runs"])
+        if cost["without_usage"]:
+            print(f"| {bench} | {corner} | {runs} | no usage in {int(cost['without_usage'])} logs | | | |")
+            continue
+        print(f"| {bench} | {corner} | {runs} | {cost['seconds']:.0f} | {cost['timepoints']:.0f} "
+              f"| {cost['rejected']:.0f} | {cost['iterations']:.0f} |")
     return 0
 
 
