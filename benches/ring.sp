@@ -47,6 +47,7 @@ save v(clk12) i(vregring)
 
 * Cap the step at 2 ns, which carries the tt run past a timestep failure on vdd near 2.2 us.
 tran 1n 10.6u 0 2n
+rusage all
 
 let level = 0.5 * vecmax(v(clk12))
 let hold = 1.1u

@@ -83,9 +83,9 @@ C {lab_pin.sym} 620 470 0 0 {name=l45 lab=PREF}
 C {lab_pin.sym} 580 500 0 0 {name=l46 lab=NM}
 C {lab_pin.sym} 620 530 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 620 500 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=MPREF l=8u w=1u ng=1 m=50 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=MPREF l=8u w=50u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 470 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 880 500 0 0 {name=l50 lab=PREF}
 C {lab_pin.sym} 920 530 0 0 {name=l51 lab=PREF}
 C {lab_pin.sym} 920 500 0 0 {name=l52 lab=VDD}
-T {PREF diode, 50 copies of the DAC unit so that narrow-width effects cancel} 960 480 0 0 0.2 0.2 {}
+T {PREF diode, 50 fingers of the DAC unit so that narrow-width effects cancel} 960 480 0 0 0.2 0.2 {}

@@ -73,13 +73,13 @@ C {lab_pin.sym} 1220 120 0 0 {name=l37 lab=TB4}
 C {lab_pin.sym} 1180 150 0 0 {name=l38 lab=T4}
 C {lab_pin.sym} 1220 180 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 1220 150 0 0 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MUO l=8u w=1u ng=1 m=40 model=sg13_lv_pmos spiceprefix=X}
-T {offset of 40 units sets code 0 at 0.72 of code 16} 40 435 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MUO l=8u w=40u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {offset of 40 unit fingers sets code 0 at 0.72 of code 16} 40 435 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 370 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} -20 400 0 0 {name=l42 lab=PREF}
 C {lab_pin.sym} 20 430 0 0 {name=l43 lab=DO}
 C {lab_pin.sym} 20 400 0 0 {name=l44 lab=VDD}
-T {unit 0.1 uA, same size as the PREF diode. L of 8u holds the unit within 2% from 1.08 to 1.32 V.} 60 380 0 0 0.2 0.2 {}
+T {unit finger 1u/8u at 0.1 uA, the same finger as the PREF diode. L of 8u holds the unit within 2% from 1.08 to 1.32 V.} 60 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MSO l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l45 lab=DO}
 C {lab_pin.sym} -20 600 0 0 {name=l46 lab=VSS}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 20 630 0 0 {name=l47 lab=IDAC}
 C {lab_pin.sym} 20 600 0 0 {name=l48 lab=VDD}
 T {always on, so the offset units see the same drop as the switched ones} 60 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MU0 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {LSB, one unit} 340 435 0 0 0.2 0.2 {}
+T {LSB, one unit finger} 340 435 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 370 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 280 400 0 0 {name=l50 lab=PREF}
 C {lab_pin.sym} 320 430 0 0 {name=l51 lab=D0}
@@ -98,8 +98,8 @@ C {lab_pin.sym} 320 570 0 0 {name=l53 lab=D0}
 C {lab_pin.sym} 280 600 0 0 {name=l54 lab=TB0}
 C {lab_pin.sym} 320 630 0 0 {name=l55 lab=IDAC}
 C {lab_pin.sym} 320 600 0 0 {name=l56 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MU1[1:0] l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 1, two separate units so mismatch draws apart} 640 435 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MU1 l=8u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 1, two unit fingers, so its mismatch scales with area as two units would} 640 435 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 370 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 580 400 0 0 {name=l58 lab=PREF}
 C {lab_pin.sym} 620 430 0 0 {name=l59 lab=D1}
@@ -110,8 +110,8 @@ C {lab_pin.sym} 620 570 0 0 {name=l61 lab=D1}
 C {lab_pin.sym} 580 600 0 0 {name=l62 lab=TB1}
 C {lab_pin.sym} 620 630 0 0 {name=l63 lab=IDAC}
 C {lab_pin.sym} 620 600 0 0 {name=l64 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MU2[3:0] l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 2, four separate units} 940 435 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MU2 l=8u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 2, four unit fingers} 940 435 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 370 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 880 400 0 0 {name=l66 lab=PREF}
 C {lab_pin.sym} 920 430 0 0 {name=l67 lab=D2}
@@ -122,8 +122,8 @@ C {lab_pin.sym} 920 570 0 0 {name=l69 lab=D2}
 C {lab_pin.sym} 880 600 0 0 {name=l70 lab=TB2}
 C {lab_pin.sym} 920 630 0 0 {name=l71 lab=IDAC}
 C {lab_pin.sym} 920 600 0 0 {name=l72 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MU3[7:0] l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 3, eight separate units} 1240 435 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MU3 l=8u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 3, eight unit fingers} 1240 435 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 370 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 1180 400 0 0 {name=l74 lab=PREF}
 C {lab_pin.sym} 1220 430 0 0 {name=l75 lab=D3}
@@ -134,8 +134,8 @@ C {lab_pin.sym} 1220 570 0 0 {name=l77 lab=D3}
 C {lab_pin.sym} 1180 600 0 0 {name=l78 lab=TB3}
 C {lab_pin.sym} 1220 630 0 0 {name=l79 lab=IDAC}
 C {lab_pin.sym} 1220 600 0 0 {name=l80 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=MU4[15:0] l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 4, sixteen separate units} 1540 435 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=MU4 l=8u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 4, sixteen unit fingers} 1540 435 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 370 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 1480 400 0 0 {name=l82 lab=PREF}
 C {lab_pin.sym} 1520 430 0 0 {name=l83 lab=D4}
