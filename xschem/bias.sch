@@ -27,12 +27,12 @@ C {lab_pin.sym} 980 0 0 0 {name=p14 lab=nbias}
 C {lab_pin.sym} 1020 30 0 1 {name=p15 lab=VSS}
 C {lab_pin.sym} 1020 0 0 1 {name=p16 lab=VSS}
 T {unit NMOS diode} 1040 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MN2[3:0] l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MN2 l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=p17 lab=pbias}
 C {lab_pin.sym} 1380 0 0 0 {name=p18 lab=nbias}
 C {lab_pin.sym} 1420 30 0 1 {name=p19 lab=degen}
 C {lab_pin.sym} 1420 0 0 1 {name=p20 lab=VSS}
-T {K = 4 as four units} 1440 45 0 0 0.2 0.2 {}
+T {K = 4 as four fingers of the MN1 unit} 1440 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=R1 w=1e-6 l=125e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=p21 lab=degen}
 C {lab_pin.sym} 1800 30 0 0 {name=p22 lab=VSS}

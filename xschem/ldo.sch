@@ -39,18 +39,18 @@ C {lab_pin.sym} 1780 0 0 0 {name=p22 lab=feedback}
 C {lab_pin.sym} 1820 30 0 1 {name=p23 lab=tail}
 C {lab_pin.sym} 1820 0 0 1 {name=p24 lab=VSS}
 T {matches MNA} 1840 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MPB[9:0] l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MPB l=0.3u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=p25 lab=VDD}
 C {lab_pin.sym} 2180 0 0 0 {name=p26 lab=mirror}
 C {lab_pin.sym} 2220 30 0 1 {name=p27 lab=mirror}
 C {lab_pin.sym} 2220 0 0 1 {name=p28 lab=VDD}
-T {10 units, mirror input} 2240 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MPX[8:0] l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror input, 10 fingers of the MPL unit} 2240 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MPX l=0.3u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=p29 lab=VDD}
 C {lab_pin.sym} 180 200 0 0 {name=p30 lab=mirror}
 C {lab_pin.sym} 220 230 0 1 {name=p31 lab=gate}
 C {lab_pin.sym} 220 200 0 1 {name=p32 lab=VDD}
-T {9 of 10 mirrored into gate, leaving a light diode} 240 245 0 0 0.2 0.2 {}
+T {9 fingers of 10 mirrored into gate, leaving a light diode} 240 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MPL l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=p33 lab=VDD}
 C {lab_pin.sym} 580 200 0 0 {name=p34 lab=gate}
