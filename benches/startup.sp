@@ -1,9 +1,10 @@
 MARIS start-up of the self-biased blocks from a supply ramp
 
-* supply and bench reference
-vsupply supply 0 pwl(0 0 10u {vdd})
+* supply and bench reference, ramped together
+.param ramp=10u
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 10
-vreference reference 0 pwl(0 0 10u 0.55)
+vreference reference 0 pwl(0 0 {ramp} 0.55)
 rreference reference vref 1k
 
 * bias with its consumers' diode loads
@@ -23,36 +24,61 @@ xldo vdd 0 vref diode_ldo vreg ldo
 xload_vreg vreg 0 0 rppd w=1e-6 l=114e-6 m=1 b=0
 
 .control
-tran 10n 30u
-let ramp_end = 10u
-let last = length(time) - 1
-
-* watched quantities over the level at which each counts as running
-let amp_bias = i(vsense_amp) / 0.5u
-let ldo_bias = i(vsense_ldo) / 0.5u
-let ring_current = i(vsense_ring) / 1u
-let regulated = v(vreg) / 0.7
-
-let settle = 0
-let running = 1
-foreach quantity amp_bias ldo_bias ring_current regulated
-  let watched = $quantity
-  let final = watched[last]
-  if final < 1
-    let running = 0
+* The locked 10 us ramp first, then the 2 us ramp of the chip bench and the
+* integration rule, each followed by 20 us and 10 us of settling.
+let ramps = vector(2)
+let ramps[0] = 10e-6
+let ramps[1] = 2e-6
+let settled = vector(2)
+let run = 0
+while run < 2
+  if run = 0
+    tran 10n 30u
+  else
+    alterparam ramp=2u
+    reset
+    tran 10n 12u
   end
-  let outside = abs(watched - final) gt (0.01 * final)
-  let latest = vecmax(outside * time) - ramp_end
-  if latest > settle
-    let settle = latest
+  let ramp_end = ramps[run]
+  let last = length(time) - 1
+
+  * watched quantities over the level at which each counts as running
+  let amp_bias = i(vsense_amp) / 0.5u
+  let ldo_bias = i(vsense_ldo) / 0.5u
+  let ring_current = i(vsense_ring) / 1u
+  let regulated = v(vreg) / 0.7
+
+  let settle = 0
+  let running = 1
+  foreach quantity amp_bias ldo_bias ring_current regulated
+    let watched = $quantity
+    let final = watched[last]
+    if final < 1
+      let running = 0
+    end
+    let outside = abs(watched - final) gt (0.01 * final)
+    let latest = vecmax(outside * time) - ramp_end
+    if latest > settle
+      let settle = latest
+    end
   end
+
+  if running
+    let settled[run] = settle * 1e6
+  else
+    let settled[run] = -1
+    echo "a watched quantity ended below its running level after the $&ramp_end s ramp"
+  end
+  let run = run + 1
 end
 
-if running
-  let settle_us = settle * 1e6
+if settled[0] >= 0
+  let settle_us = settled[0]
   echo "settle_us = $&settle_us"
-else
-  echo "a watched quantity ended below its running level"
+end
+if settled[1] >= 0
+  let settle_fast_us = settled[1]
+  echo "settle_fast_us = $&settle_fast_us"
 end
 .endc
 .end
