@@ -67,10 +67,10 @@ C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RD[7:0] w=1e-6 l=80e-6 model=rppd body
 C {lab_pin.sym} 1400 170 0 0 {name=p41 lab=VREG,top[1:2],feedback,bottom[1:4]}
 C {lab_pin.sym} 1400 230 0 0 {name=p42 lab=top[1:2],feedback,bottom[1:4],VSS}
 T {3 over 5 units gives VREG = 1.6 VREF, 5 uA} 1440 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 200 0 0 {name=CFF model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 200 0 0 {name=CFF model=cap_cmim w=62e-6 l=62e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 170 0 0 {name=p43 lab=VREG}
 C {lab_pin.sym} 1800 230 0 0 {name=p44 lab=feedback}
-T {8 pF lifts the divider to unity above 1 MHz} 1840 245 0 0 0.2 0.2 {}
+T {5.8 pF lifts the divider towards unity above 1 MHz. Larger values slow VREG after a fast supply ramp, because CFF charges through the upper divider (0.5 us at 8 pF).} 1840 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 200 0 0 {name=MC l=20u w=100u ng=5 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 170 0 1 {name=p45 lab=VSS}
 C {lab_pin.sym} 2180 200 0 0 {name=p46 lab=VREG}
