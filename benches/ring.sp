@@ -62,17 +62,27 @@ let codes[5] = 31
 let freq = 0 * vector(6)
 let good = 0 * vector(6)
 
-* frequency over six cycles in the last 0.8 us of each code
+* frequency over the last 0.8 us of each code
+* Six cycles from the first rising edge can reach past the next code change
+* below about 8.7 MHz, so the count drops to the most cycles (at least four)
+* that end before it.
 let index = 0
 while index < 6
   let start = settle + (index + 1) * hold - 0.8u
+  let stop = start + 0.8u
   let first = -1
-  let last = -1
   meas tran first when v(clk12)=$&level rise=1 td=$&start
-  meas tran last when v(clk12)=$&level rise=7 td=$&start
-  if first > 0 and last > first
-    let freq[index] = 6 / (last - first)
-    let good[index] = 1
+  let cycles = 6
+  while cycles > 3
+    let last = -1
+    let edge = cycles + 1
+    meas tran last when v(clk12)=$&level rise=$&edge td=$&start
+    if first > 0 and last > first and last < stop
+      let freq[index] = cycles / (last - first)
+      let good[index] = 1
+      let cycles = 0
+    end
+    let cycles = cycles - 1
   end
   let index = index + 1
 end
