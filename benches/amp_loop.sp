@@ -110,5 +110,6 @@ if worst > -500
   let psrr = -worst
   echo "psrr_db = $&psrr"
 end
+rusage all
 .endc
 .end

@@ -49,12 +49,14 @@ CADC out 0 2p
 tran 2n 36.6u 0 2n
 rusage all
 
-* figures only from a run that reached its end
+* figures only from a run that reached its end, at half the supply's level
 let finished = time[length(time) - 1] ge 36.59u
 if finished
+  meas tran supply_late avg v(vsupply) from=30u to=36.5u
+  let half = 0.5 * supply_late
 
   * ring start-up: fourth CLK12 edge, from the start of the supply ramp
-  meas tran clk12_running when v(clk12)={0.5*vdd} rise=4
+  meas tran clk12_running when v(clk12)=$&half rise=4
   let clk12_start_us = clk12_running * 1e6
   echo "clk12_start_us = $&clk12_start_us"
 
@@ -73,10 +75,10 @@ if finished
   meas tran b2 find v(trim2) at=36.5u
   meas tran b1 find v(trim1) at=36.5u
   meas tran b0 find v(trim0) at=36.5u
-  let code = 16 * (b4 gt 0.6) + 8 * (b3 gt 0.6) + 4 * (b2 gt 0.6) + 2 * (b1 gt 0.6) + (b0 gt 0.6)
+  let code = 16 * (b4 gt half) + 8 * (b3 gt half) + 4 * (b2 gt half) + 2 * (b1 gt half) + (b0 gt half)
   echo "trim_code = $&code"
   let done_at = 0
-  meas tran done_at when v(done)={0.5*vdd} rise=1
+  meas tran done_at when v(done)=$&half rise=1
   if done_at > 5u
 
     * counter held quiet through the search: highest Q1 from the first window to DONE
@@ -95,7 +97,7 @@ if finished
       let n = 1
       while n < 7
         meas tran level find v(xdut.q$&n) at=$&at
-        let bits[n - 1] = level gt {0.5*vdd}
+        let bits[n - 1] = level gt half
         let n = n + 1
       end
       let boundaries = 0

@@ -36,5 +36,6 @@ if dc_gain > 0 and crossing > 0
   echo unity_gain_mhz = $&unity_mhz
   echo loop_gain_db = $&dc_gain
 end
+rusage all
 .endc
 .end

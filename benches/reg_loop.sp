@@ -102,5 +102,6 @@ foreach state light heavy
   let rejection = -db(v(vreg_$state) / v(vdd))
   echo "psrr_db = $&rejection"
 end
+rusage all
 .endc
 .end

@@ -80,5 +80,6 @@ if settled[1] >= 0
   let settle_fast_us = settled[1]
   echo "settle_fast_us = $&settle_fast_us"
 end
+rusage all
 .endc
 .end

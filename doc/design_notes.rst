@@ -31,6 +31,16 @@ Regulator loop cannot be opened at its ports
    of the cell with a real Tian break at the pass gate agreed within 0.7
    degrees and 0.7 dB (tt, heavy load).
 
+Regulator too slow after a 2 us ramp
+   The 3 us RST_N rule needs every self-biased quantity within 1% by 1.5 us
+   after a 2 us supply ramp. VREG took 1.75 us at ss_cold, because the
+   feed-forward capacitor charges through the upper divider (about 0.55 us)
+   and at ss_cold the bias starts only about 0.5 us before the ramp ends.
+   5.8 pF instead of 8 pF gives 0.84, 1.17 and 0.62 us (startup
+   settle_fast_us at tt, ss_cold and ff_hot) and raises the worst abs(Z_out)
+   from 104, 124 and 88 Ohm to 108, 127 and 92 Ohm, within the 150 Ohm
+   budget (reg_loop, 2026-12-21).
+
 Regulator current over budget
    With a 12-unit bleeder the ldo drew 62 uA at tt against 50 uA. An 8-unit
    bleeder gives 50.5 uA and raised the worst abs(Z_out) from 116 to 124 Ohm.
@@ -102,6 +112,26 @@ Ring spread over corners
 Ring bench measured code 0 too early
    Code 0 was measured at 1.3 us, before bias and iref had settled at
    ss_cold, which showed a false 6.3% step. Code 0 is now held until 5.1 us.
+
+Ring bench read slow codes across a code change
+   Six cycles counted from the first rising edge need about 8.7 MHz to fit
+   in the 0.8 us window of a code. At ss_cold the windows of codes 0 and 1
+   took in cycles of the next code, so the 0 to 1 step read 2.63% instead
+   of 2.32%, and with ff transistors and wcs passives 5.36% instead of
+   2.57%. Each window now counts the most whole cycles (at least four) that
+   end before the next code change (ring bench, 2026-12-21).
+
+Units merged into multi-finger devices
+   To cut the instances of the whole circuit, each DAC bit became one
+   device with w and ng scaled by its weight (bit k: w = 2^k um, ng = 2^k),
+   and so did the DAC offset (w 40 um, ng 40), the PREF diode (w 50 um,
+   ng 50), the ldo's error-amplifier mirrors (10 and 9 fingers) and the
+   bias's K device. Every finger keeps the unit's width, so ratios hold,
+   and the mismatch of w and ng scales with area as a unit array does,
+   where m copies would share one draw. Instances went from 483 to 437. No
+   ring, reg_loop or iref_loop figure moved by more than a few tenths at
+   any corner (ring, reg_loop and iref_loop at tt, ss_cold and ff_hot,
+   2026-12-21); the ring bench at tt went from 132 to 103 CPU s.
 
 iref loop cannot be opened at its ports
    A small rppd (RTEST) sits between the resistor node and the amplifier
