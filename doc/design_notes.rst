@@ -155,30 +155,71 @@ Mismatch runs stalled on driver edges
 
 Transient stalls at a relative tolerance of 1e-3
    To shorten the chip run we tried reltol = 1e-3, which left the THD of hc
-   unchanged (-59.53 dBc both ways at tt). chip and spur then stopped with
-   "timestep too small" at 12.04 and 5.72 us, and the same deck without any
-   co-simulation stopped at 2.26 us at the supply node, as the ring bench
-   did. Slower bridge edges only moved the stall. At 1e-4 the same decks run
-   through, so every bench keeps reltol = 1e-4 and the whole-circuit benches
-   are allowed 90 minutes.
+   unchanged (-59.53 dBc both ways at tt). chip then stopped with "timestep
+   too small" between 1.9 and 12.7 us, and so did the ring bench at 8.71 us
+   (tt), "trouble with node vdd".
+
+   The cause is a Newton divergence in the lshift latch, not the supply. On
+   a rising OSC edge the step through the latch flip is 50 to 190 ps at
+   1e-3 (10 to 20 ps at 1e-4), and node X, the drain of XMN2, has only a few
+   fF. Each new step starts Newton from the last solution, and the first
+   iterates throw X to -8.5 V. The kit's PSP model has no junction voltage
+   limiting, so the iterates cycle between about -0.9 and -0.34 V, then one
+   lands near a singular Jacobian and overflows to NaN. ngspice retries the
+   smaller step from that last iterate, so every retry starts from NaN and
+   the step shrinks to its minimum. "vdd" is only the first node that moved
+   thousands of volts before the NaN. Zero-current probe devices compiled
+   with OpenVAF, which print the node voltages at each iterate, showed this
+   (scratch decks, ring bench at tt, 2026-12-21).
+
+   The same runaway happens at 1e-4, only less often: in a whole ring run at
+   tt, 43 attempts had ten or more iterates outside -1 to 2.5 V at 1e-4
+   against 165 at 1e-3, with the largest iterate 511 V instead of NaN. So a
+   stall is a matter of odds. Wire loads on the latch nodes, keepers and a
+   latch with series PMOS pull-ups cut the odds by up to 15 times but did
+   not remove them. Every bench therefore keeps reltol = 1e-4, and the fix
+   at the cause needs junction limiting in the device model or a retry from
+   the last accepted point in the simulator, neither of which this project
+   changes.
+
+XSPICE devices tighten every time step
+   With any XSPICE device in a deck, ngspice lowers trtol from 7 to 1, so
+   the chip deck takes about 1.5 times the timepoints of the same circuit
+   without the co-simulated logic. Our A devices are only bridges and the
+   digital co-simulation, with no analog state of their own, so restoring
+   trtol = 7 (the xtrtol option) would be sound. In practice the coarser
+   steps raise the odds of the latch runaway above: over the first 8 us at
+   tt, xtrtol = 7 stopped at 1.70 us, xtrtol = 7 with series-PMOS lshift
+   ran 8 us in 371 CPU s against 549 s at trtol = 1 but a whole run of it
+   stopped at 12.79 us, and xtrtol = 3 ran 8 us in 445 s (scratch decks of
+   chip, 2026-12-21). chip keeps trtol = 1.
 
 Figures printed from an aborted run
    After an aborted transient the chip deck still printed power_uw = 0 and a
    count of illegal counter states from failed measurements. Every figure of
-   chip and spur is now printed only when the transient reached its end.
+   chip is now printed only when the transient reached its end.
 
-Whole-circuit runs far slower than planned
-   The architecture estimated about 10 minutes for a chip run. A 4 us profile at tt
-   took 276 s for 14,453 timepoints and 49,031 iterations, about 5.6 ms an
-   iteration for roughly 550 model instances (PSP and rppd models through
-   OSDI), with steps near 0.4 ns set by the ring's edges. A full 50 us run
-   was stopped unfinished after 74 CPU minutes. Merging instances whose
-   mismatch sets no ratio (the ldo's output capacitors, tail and bleeder, the
-   DAC's 40 offset units and the iref's 50-unit reference diode) removed
-   about 120 instances without moving any block figure. That is not enough,
-   so CI stops chip and spur at 40 minutes and their rows are pending. The
-   next steps are fewer instances in the counter and a tolerance setting
-   that neither stalls nor costs a factor of 1.5.
+Whole-circuit run still twice its aim
+   The first whole circuit took 2,949 CPU s at tt for 50 us with the counter
+   running throughout. The plan cut the run to 36.6 us, held the counter in
+   reset through the search, moved the supply tone into chip (one run a
+   corner instead of two) and merged instances where no ratio depends on
+   them, and aimed at 25 CPU minutes a corner. Measured on the loaded
+   machine of this session with the merged clock-generation blocks (chip,
+   2026-12-21): 3,197 CPU s at tt (205,301 timepoints, 60,258 rejected,
+   680,133 iterations), 3,287 s at ss_cold and 2,868 s at ff_hot. About
+   87% of the time is device evaluation, about 4.7 ms an iteration for some
+   440 PSP and R3-CMC instances, and the ring's edges set about 5,600
+   timepoints a microsecond, so the idle counter, drivers, network and
+   filter cost as much during the search as they do later. The hold and the
+   merges were outweighed by the tighter time steps that the co-simulation
+   forces (see the note on XSPICE devices above). Three attempts at the
+   remaining factor of two are recorded there: xtrtol = 7, xtrtol = 7 with
+   a series-PMOS level shifter, and xtrtol = 3. Each coarser setting ran
+   into the latch runaway sooner or later. The cap of the chip bench is 110
+   minutes, twice its slowest corner. The fix that would reach the aim is
+   junction limiting in the transistor model, which would let trtol and
+   reltol return to their defaults.
 
 Trim search and co-simulation
 -----------------------------
@@ -192,18 +233,43 @@ Search windows are 16 cycles, not 14
    instead of the 23 us of the first estimate, still inside the 30 us of the
    frequency row.
 
-Co-simulated outputs read as unknown
-   With ngspice 45 and Icarus Verilog 13, every Verilog 1 on a d_cosim output
-   reached the bridge as UNKNOWN, while 0 and z came through correctly. The
-   output bridges therefore map UNKNOWN to the high level. A real X can then
-   not be told from a 1 in co-simulation, so unknown outputs after reset are
-   left to the Icarus reset test of the logic.
+Co-simulated search never reset without CLK4M
+   A whole-circuit run at tt with CLK4M held low gave trim code 0 and
+   0.73 MHz instead of the code 16 of the plan. ngspice's Icarus shim sets
+   every input of the Verilog to 0 before the processes start, so a reset
+   that is low from the first instant makes no edge, and flip-flops that
+   react to an edge of RST_N or CLK4M stay unknown. With CLK4M they were
+   reset at its first edge, which hid the fault. Real flip-flops follow the
+   level of an asynchronous reset. The chip bench now co-simulates
+   trim_search through a top that delays RST_N by 1 ps, which turns the
+   level at time zero into an edge. A digital check of the logic through
+   the same bridges gave code 16, DONE low and COUNT_RN high without CLK4M,
+   and a finished search with it. The whole circuit at tt with CLK4M held
+   low (scratch copy of chip, 16 us, 2026-12-21) gave code 16, DONE at 0 V
+   throughout, COUNT_RN at 1.196 V or more from 5.3 us on and OUT at
+   1.0047 MHz, so the sine runs at code 16 as planned.
+
+Co-simulated outputs and unknown levels
+   The earlier note that every Verilog 1 reached the bridges as UNKNOWN was
+   made before the reset fault above was found. With the search reset, a
+   digital run through the same bridges with UNKNOWN mapped to mid-supply
+   gave every output as a clean 0 or 1 (2026-12-21). The output bridges now
+   map UNKNOWN to mid-supply, so an unknown can no longer pass for a valid
+   level.
+
+Brace expressions in the control section
+   The first chip run of the new bench (tt, 56 CPU minutes) gave no figure:
+   its measurements compared waveforms with {0.5*vdd}, which ngspice
+   evaluates in the netlist but not in .control, so every measure that used
+   it failed and DONE was never found. The levels are now half the mean
+   supply over the end of the run, and the control section was checked on a
+   stand-in circuit with the same node names before the next run.
 
 Co-simulation that does not load only warns
    A relative path to the compiled logic failed to load, and ngspice carried
    on with a warning and a frozen code 16. The path is now given under
-   $ROOT, and the chip and spur benches write no waveform unless DONE rose,
-   so such a run fails instead of passing at code 16.
+   $ROOT, and the chip bench writes no waveform unless DONE rose, so such
+   a run fails instead of passing at code 16.
 
 Crossings
 ---------

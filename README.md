@@ -27,17 +27,21 @@ leaves (harmonics 11 and 13 and above).
 | VSS | ground | 0 V | |
 | VREF | input | 0.55 V | reference from the bench, gate loads only |
 | CLK4M | input | VDD logic | 4 MHz clock for the trim search |
-| RST_N | input | VDD logic | asynchronous reset, active low; hold it low for at least 10 us after VDD and VREF have settled |
+| RST_N | input | VDD logic | asynchronous reset, active low; hold it low for at least 3 us after VDD and VREF have settled |
 | OUT | output | 0.60 V ± 0.2 V | sine into the ADC input |
 | DONE | output | VDD logic | trim search finished |
 
-Between the analog macro and the trim logic run TRIM[4:0] (logic to DAC) and
-CLK12 (ring to logic). After RST_N rises the search waits 2 us, tests the five
-DAC bits from the MSB in 3 us windows of CLK4M, then compares the final code
-with its upper neighbour and keeps the one nearer 12 MHz. DONE rises 25.4 us
-after reset and the code then holds. Without CLK4M the DAC stays at code 16 and
-DONE stays low. The RST_N rule matters: a search started while bias, iref and
-VREG are still settling counts a slow ring and can lock a code far too fast.
+Between the analog macro and the trim logic run TRIM[4:0] (logic to DAC),
+COUNT_RN (logic to the Johnson counter's reset) and CLK12 (ring to logic).
+After RST_N rises the search waits 2 us, tests the five DAC bits from the MSB
+in 3 us windows of CLK4M, then compares the final code with its upper neighbour
+and keeps the one nearer 12 MHz. DONE rises 25.5 us after reset and the code
+then holds. From the first CLK4M edge after reset until DONE the logic holds
+the counter in reset, so only the ring, the DAC and the logic switch while the
+ring is counted, and the sine starts at the trimmed frequency. Without CLK4M
+the hold never starts: the DAC stays at code 16, the counter runs and DONE
+stays low. The RST_N rule matters: a search started while bias, iref and VREG
+are still settling counts a slow ring and can lock a code far too fast.
 
 ## Results
 
