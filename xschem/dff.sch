@@ -7,43 +7,20 @@ E {}
 C {iopin.sym} -400 -580 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -560 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=D}
-C {ipin.sym} -400 -520 0 0 {name=p4 lab=CK}
-C {ipin.sym} -400 -500 0 0 {name=p5 lab=RN}
-C {opin.sym} -400 -480 0 0 {name=p6 lab=Q}
-C {opin.sym} -400 -460 0 0 {name=p7 lab=QB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPCB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l8 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} -20 0 0 0 {name=l9 sig_type=std_logic lab=CK}
-C {lab_pin.sym} 20 -30 0 0 {name=l10 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 0 0 0 {name=l11 sig_type=std_logic lab=VDD}
-T {local clock, small load on CLK12} 40 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNCB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l12 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} -20 200 0 0 {name=l13 sig_type=std_logic lab=CK}
-C {lab_pin.sym} 20 230 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 200 0 0 {name=l15 sig_type=std_logic lab=VSS}
-T {half the PMOS width for a centred trip} 40 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MPCI l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 30 0 0 {name=l16 sig_type=std_logic lab=cki}
-C {lab_pin.sym} 180 0 0 0 {name=l17 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 220 -30 0 0 {name=l18 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 0 0 0 {name=l19 sig_type=std_logic lab=VDD}
-T {second clock phase, drives two gates} 240 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MNCI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 170 0 0 {name=l20 sig_type=std_logic lab=cki}
-C {lab_pin.sym} 180 200 0 0 {name=l21 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 220 230 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 200 0 0 {name=l23 sig_type=std_logic lab=VSS}
-T {half the PMOS width} 240 190 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -520 0 0 {name=p4 lab=CKB}
+C {ipin.sym} -400 -500 0 0 {name=p5 lab=CKI}
+C {ipin.sym} -400 -480 0 0 {name=p6 lab=RN}
+C {opin.sym} -400 -460 0 0 {name=p7 lab=Q}
+C {opin.sym} -400 -440 0 0 {name=p8 lab=QB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPT1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l24 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 380 0 0 0 {name=l25 sig_type=std_logic lab=cki}
+C {lab_pin.sym} 380 0 0 0 {name=l25 sig_type=std_logic lab=CKI}
 C {lab_pin.sym} 420 -30 0 0 {name=l26 sig_type=std_logic lab=D}
 C {lab_pin.sym} 420 0 0 0 {name=l27 sig_type=std_logic lab=VDD}
 T {master input, open while CK low} 440 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MNT1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l28 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 380 200 0 0 {name=l29 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 380 200 0 0 {name=l29 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 420 230 0 0 {name=l30 sig_type=std_logic lab=D}
 C {lab_pin.sym} 420 200 0 0 {name=l31 sig_type=std_logic lab=VSS}
 T {NMOS half of the gate, passes the low level} 440 190 0 0 0.2 0.2 {}
@@ -85,25 +62,25 @@ C {lab_pin.sym} 820 200 0 0 {name=l55 sig_type=std_logic lab=VSS}
 T {minimum width, the input gate overrides it} 840 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MPT2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 0 {name=l56 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 980 0 0 0 {name=l57 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 980 0 0 0 {name=l57 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 1020 -30 0 0 {name=l58 sig_type=std_logic lab=m3}
 C {lab_pin.sym} 1020 0 0 0 {name=l59 sig_type=std_logic lab=VDD}
 T {master keeper, closed while CK high} 1040 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MNT2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l60 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 980 200 0 0 {name=l61 sig_type=std_logic lab=cki}
+C {lab_pin.sym} 980 200 0 0 {name=l61 sig_type=std_logic lab=CKI}
 C {lab_pin.sym} 1020 230 0 0 {name=l62 sig_type=std_logic lab=m3}
 C {lab_pin.sym} 1020 200 0 0 {name=l63 sig_type=std_logic lab=VSS}
 T {NMOS half of the gate, passes the low level} 1040 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPT3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l64 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1180 0 0 0 {name=l65 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 1180 0 0 0 {name=l65 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 1220 -30 0 0 {name=l66 sig_type=std_logic lab=m2}
 C {lab_pin.sym} 1220 0 0 0 {name=l67 sig_type=std_logic lab=VDD}
 T {slave input, open while CK high} 1240 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MNT3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l68 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1180 200 0 0 {name=l69 sig_type=std_logic lab=cki}
+C {lab_pin.sym} 1180 200 0 0 {name=l69 sig_type=std_logic lab=CKI}
 C {lab_pin.sym} 1220 230 0 0 {name=l70 sig_type=std_logic lab=m2}
 C {lab_pin.sym} 1220 200 0 0 {name=l71 sig_type=std_logic lab=VSS}
 T {NMOS half of the gate, passes the low level} 1240 190 0 0 0.2 0.2 {}
@@ -145,13 +122,13 @@ C {lab_pin.sym} 1620 600 0 0 {name=l95 sig_type=std_logic lab=VSS}
 T {reset side of the stack, same width} 1640 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPT4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 0 {name=l96 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1780 0 0 0 {name=l97 sig_type=std_logic lab=cki}
+C {lab_pin.sym} 1780 0 0 0 {name=l97 sig_type=std_logic lab=CKI}
 C {lab_pin.sym} 1820 -30 0 0 {name=l98 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1820 0 0 0 {name=l99 sig_type=std_logic lab=VDD}
 T {slave keeper, closed while CK low} 1840 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MNT4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l100 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1780 200 0 0 {name=l101 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 1780 200 0 0 {name=l101 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 1820 230 0 0 {name=l102 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1820 200 0 0 {name=l103 sig_type=std_logic lab=VSS}
 T {NMOS half of the gate, passes the low level} 1840 190 0 0 0.2 0.2 {}
