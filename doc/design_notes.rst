@@ -143,15 +143,24 @@ Harmonic-cancellation path
 
 Mismatch runs stalled on driver edges
    In hc, 6 of 30 mismatch samples at tt stopped with "timestep too small"
-   at the supply node, always on a bench-clock edge. The bench supply was an
-   ideal source behind 1 Ohm with no capacitance. A 200 pF bypass at the
-   supply pin, which every real supply has and which sits near 800 MHz with
-   the 1 Ohm source, cleared the failing sample, but a later run of all 30
-   still lost 4 samples, each stalling at one bench-clock edge (sample 12 at
-   10.333 us every time, whatever gmin, iteration limit or integration order).
-   The same samples ran through with 300 ps clock edges instead of 200 ps, so
-   the bench clock now has 300 ps edges. The worst of the four was
-   -58.4 dBc.
+   at the supply node, always on a bench-clock edge. A 200 pF bypass at the
+   supply pin, which every real supply has, cleared one of them, and 300 ps
+   bench-clock edges instead of 200 ps let the rest through in a later run.
+   Softer edges hide the fault rather than mend it. After the counter's
+   clock buffers were shared (below), 2 of 30 samples (13 and 29) stopped
+   again, both at 10.417 us, a bench-clock edge (hc, tt, 30 samples,
+   2026-12-21). "vdd" is named in the same way as in the level-shifter
+   runaway described next, so the flip-flop latches are the suspected
+   cause, but this was not shown at the device level. The row stays on the
+   pending list.
+
+Counter clock buffers shared
+   Each flip-flop had its own clock buffer pair. One pair in johnson6 now
+   drives both phases of all six flip-flops, sized so that every phase
+   switches at least as fast as a local pair did into one flip-flop at tt
+   and ss_cold, which takes the counter from 166 to 146 transistors. hc at
+   tt gave -59.57 dBc and 406.7 mVpp afterwards (2026-12-21) against -59.53
+   and 406.7 before.
 
 Transient stalls at a relative tolerance of 1e-3
    To shorten the chip run we tried reltol = 1e-3, which left the THD of hc
@@ -302,13 +311,31 @@ scratch decks with the kit's corner libraries, which are not kept.
      - phase margin 62.8 to 75.2 deg, GBW 35.7 MHz or more, supply rejection
        37.7 dB or more, 1 to 11 MHz step 43.25 dB or more, current 136 uA
        or less
-   * - ring (scratch, IB from a resistor)
+   * - ring (ring bench, scratch configuration for the passives)
+     - ss, -20 C, 1.32 V
+     - code 0, 16, 31 at 0.627, 0.853, 1.054 of tt's code 16, largest step
+       2.31%, duty 50.71%
+   * - ring
+     - ff, 85 C, 1.08 V
+     - 0.713, 1.013, 1.285 of tt, step 2.57%, duty 50.91%
+   * - ring
      - ss, -20 C, 1.08 V, rppd and cap bcs
-     - f at code 16 0.98 of the same deck at tt
+     - 0.725, 0.984, 1.204 of tt, step 2.30%, duty 50.48%
+   * - ring
+     - ff, 85 C, 1.32 V, rppd and cap wcs
+     - 0.597, 0.851, 1.086 of tt, step 2.57%, duty 51.04%
+   * - bias, iref, ldo (startup, reg_loop, iref_loop)
+     - the same four crossings
+     - settle_fast_us 1.081 or less, phase margin 66.2 deg or more,
+       abs(Z_out) 113.2 Ohm or less, iref phase margin 55.3 deg or more
 
-The ring was not run at ss and 1.32 V, ff and 1.08 V, or ff with rppd and
-cap wcs, and johnson6, drivers, rnet and the hc bench were not run at any
-crossing. These stay on the pending list.
+The ring, startup, reg_loop and iref_loop figures are from runs of
+2026-12-21 after the multi-finger merges. Code 16 stays within 0.81 to 1.32
+of tt and two codes are spare at each end everywhere, but at ss_cold code 29
+lies only 0.6% above 12 MHz, and the DAC step exceeds the 2.5% of the plan
+with ff transistors (2.57 to 2.58%, always the step from code 0 to 1).
+johnson6, drivers, rnet and the hc bench have not been run at any crossing
+yet. These stay on the pending list.
 
 Open points
 -----------
@@ -321,8 +348,9 @@ Amplifier distortion at ss_cold
    on the 150 uA budget at ff_hot and on the phase margin.
 
 DAC step at the corners
-   The largest step between adjacent codes is 2.45% at tt but 2.64% at
-   ss_cold and 2.57% at ff_hot (ring bench), against the 2.5% of the architecture.
+   The largest step between adjacent codes is 2.39% at tt, 2.32% at
+   ss_cold and 2.58% at ff_hot (ring bench, 2026-12-21, with the windows
+   mended as above), against the 2.5% of the architecture.
    The 40-unit offset makes the code 0 to 1 step exactly 2.5% of the
    current, and the frequency rises slightly faster than the current there.
    A 44 to 45 unit offset with the stage loads resized for 12 MHz should

@@ -108,8 +108,7 @@ Set up and run the main job, the whole circuit at the typical corner:
     make netlists
     make sim BENCH=chip CORNER=tt
 
-At present this run is stopped at the configuration's 40 minute cap before it
-ends, because a chip run needs more than 74 CPU minutes (see the pending list).
+A chip run takes about 50 CPU minutes on one core (see the run cost below).
 
 Run the tests (this is what CI runs, after installing what it uses):
 
@@ -125,9 +124,9 @@ a clean build and prints the pending list at the end.
 |---|---|
 | xschem/ | leaf cells as xschem schematics (bias, ldo, iref, ring_dac, ring, lshift, dff, drivers, rnet, amp) |
 | spice/ | SPICE levels above them: johnson6, lpf, maris |
-| rtl/ | trim_search in SystemVerilog |
+| rtl/ | trim_search in SystemVerilog (benches/trim_search_cosim.sv wraps it for co-simulation) |
 | benches/ | ngspice testbenches, one a row group |
-| python/maris/ | the THD and spur measurement, the results table and the datasheet plot |
+| python/maris/ | the THD, spur and power measurement, the results table with each run's cost, and the datasheet plot |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and design notes |
 | tests/ | unit tests of the measurement |
