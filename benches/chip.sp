@@ -20,7 +20,7 @@ RCLK clks clk4m 200
 VRST rsts 0 pwl(0 0 5u 0 5.001u {vdd})
 RRST rsts rst_n 200
 
-* trim search, compiled with its co-simulation top; signoff copies nothing of it
+* trim search, compiled with its co-simulation top
 .model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/trim_search.vvp"]
 ABRIN [clk4m rst_n clk12] [dclk4m drst_n dclk12] bridge_in
 .model bridge_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p

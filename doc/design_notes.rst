@@ -154,6 +154,14 @@ Mismatch runs stalled on driver edges
    cause, but this was not shown at the device level. The row stays on the
    pending list.
 
+hc shortened to 8 us
+   The counter now starts at 0.7 us and THD is taken over the last 4
+   periods, from 4 us, where VREG has settled within 0.05 mV. THD moved by
+   0.06 dB or less against the 12 us bench at tt, ss_cold and ff_hot (hc,
+   2026-12-21). The run costs about 230 CPU s on the loaded machine, not
+   the 2 minutes aimed at, because the counter and drivers switch for most
+   of it.
+
 Counter clock buffers shared
    Each flip-flop had its own clock buffer pair. One pair in johnson6 now
    drives both phases of all six flip-flops, sized so that every phase
