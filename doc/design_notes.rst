@@ -154,13 +154,14 @@ Mismatch runs stalled on driver edges
    cause, but this was not shown at the device level. The row stays on the
    pending list.
 
-hc shortened to 8 us
-   The counter now starts at 0.7 us and THD is taken over the last 4
-   periods, from 4 us, where VREG has settled within 0.05 mV. THD moved by
-   0.06 dB or less against the 12 us bench at tt, ss_cold and ff_hot (hc,
-   2026-12-21). The run costs about 230 CPU s on the loaded machine, not
-   the 2 minutes aimed at, because the counter and drivers switch for most
-   of it.
+hc not shortened yet
+   A version of hc that starts the counter at 0.7 us and takes THD over the
+   last 4 periods of an 8 us run moved THD by 0.06 dB or less against the
+   12 us bench at tt, ss_cold and ff_hot, but cost 230 CPU s against 270 on
+   the loaded machine, and 4 of its 30 mismatch samples stopped with
+   "timestep too small" (the first, sample 8, at 3.117 us) against 2 of 30
+   for the 12 us bench (hc, 2026-12-21). hc therefore stays at 12 us until
+   the stalls are understood.
 
 Counter clock buffers shared
    Each flip-flop had its own clock buffer pair. One pair in johnson6 now

@@ -49,9 +49,7 @@ All figures below are from the schematics (no block is drawn yet). The rows
 come from `bash .ci/run` in a fresh clone of commit 6a9fa4e with an empty HOME
 on 2026-12-21 (8 cores), which ended SIGNOFF OPEN after 69 minutes of wall
 time against the specification's 30-minute aim. The commits after it change
-documents, comments and the pending list, and shorten hc from 12 to 8 us
-(hc at 8 us gave -59.56, -57.73 and -58.48 dBc at tt, ss_cold and ff_hot in
-`signoff sim` runs of the same day, within 0.06 dB of the 12 us runs below).
+only documents, comments, the pending list and a resource print in hc.
 Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, rppd and MIM wcs) and
 ff_hot (ff, 1.32 V, 85 C, rppd and MIM bcs).
 
@@ -125,14 +123,13 @@ fewer other runs beside it earlier the same day).
 | hc (12 us) | tt | 272 | 26,023 | 5,806 | 85,016 | signoff sim, 2026-12-21 |
 | hc (12 us) | ss_cold | 276 | 26,023 | 5,593 | 85,003 | signoff sim, 2026-12-21 |
 | hc (12 us) | ff_hot | 264 | 25,776 | 5,846 | 84,295 | signoff sim, 2026-12-21 |
-| hc (8 us) | tt, ss_cold, ff_hot | 230, 238, 236 | | | | signoff sim, 2026-12-21 |
 | ring | tt, ss_cold, ff_hot | 103, 97, 92 | 25,810, 25,095, 25,541 | 8,079, 8,390, 7,620 | 111,980, 105,449, 115,239 | signoff sim, 2026-12-21 |
 | startup | tt, ss_cold, ff_hot | 2, 1, 2 | 1,260, 1,281, 1,213 | 25, 27, 1 | 2,866, 2,936, 2,667 | CI run above |
 | amp_loop, reg_loop, iref_loop | every corner | 1 or less | AC only | | | CI run above |
 
 A chip run costs 60 to 68 CPU minutes a corner on this loaded machine against
-the 25 that the plan aimed at, and hc about 4 against 2 (design notes,
-"Whole-circuit run still twice its aim"). On 8 cores CI took 69 minutes,
+the 25 that the plan aimed at, and hc about 4.5 against 2 (design notes,
+"Whole-circuit run still twice its aim" and "hc not shortened yet"). On 8 cores CI took 69 minutes,
 set by the three chip runs side by side. On a 2-core machine signoff starts
 the chip corners first (their rows come first) and the CPU total of this run,
 280 minutes, would need about 140 minutes of wall time, more than the 120
