@@ -6,7 +6,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists test sim plots clean
+.PHONY: all netlists layout test sim plots clean
 
 all: netlists
 
@@ -25,7 +25,18 @@ build/netlist/%.spice: xschem/%.sch
 sim: netlists
 	signoff sim signoff/maris.toml $(BENCH) --corner $(CORNER)
 
-test: netlists
+# drawn cells, one Magic Tcl script each, GDS under build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "no layout for $*"; exit 1; }
+
+test: netlists layout
 	python3 -m pytest -q tests
 	signoff run signoff/maris.toml
 
