@@ -53,10 +53,6 @@ C {lab_pin.sym} 380 200 0 0 {name=l35 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 420 230 0 0 {name=l36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 200 0 0 {name=l37 sig_type=std_logic lab=VSS}
 T {R_on matches the PMOS within 20% over corners} 440 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 400 0 0 {name=CB1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 370 0 0 {name=l38 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 400 430 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {gate wiring} 420 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPA2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l40 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 580 0 0 0 {name=l41 sig_type=std_logic lab=Q2}
@@ -93,10 +89,6 @@ C {lab_pin.sym} 980 200 0 0 {name=l61 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 1020 230 0 0 {name=l62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 200 0 0 {name=l63 sig_type=std_logic lab=VSS}
 T {R_on matches the PMOS within 20% over corners} 1040 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 400 0 0 {name=CB2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 370 0 0 {name=l64 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 1000 430 0 0 {name=l65 sig_type=std_logic lab=VSS}
-T {gate wiring} 1020 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPA3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l66 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 1180 0 0 0 {name=l67 sig_type=std_logic lab=Q3}
@@ -133,10 +125,6 @@ C {lab_pin.sym} 1580 200 0 0 {name=l87 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 1620 230 0 0 {name=l88 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 200 0 0 {name=l89 sig_type=std_logic lab=VSS}
 T {R_on matches the PMOS within 20% over corners} 1640 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 400 0 0 {name=CB3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 370 0 0 {name=l90 sig_type=std_logic lab=b3}
-C {lab_pin.sym} 1600 430 0 0 {name=l91 sig_type=std_logic lab=VSS}
-T {gate wiring} 1620 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPA4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 0 {name=l92 sig_type=std_logic lab=a4}
 C {lab_pin.sym} 1780 0 0 0 {name=l93 sig_type=std_logic lab=Q4}
@@ -173,10 +161,6 @@ C {lab_pin.sym} 2180 200 0 0 {name=l113 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 2220 230 0 0 {name=l114 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 200 0 0 {name=l115 sig_type=std_logic lab=VSS}
 T {R_on matches the PMOS within 20% over corners} 2240 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 400 0 0 {name=CB4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2200 370 0 0 {name=l116 sig_type=std_logic lab=b4}
-C {lab_pin.sym} 2200 430 0 0 {name=l117 sig_type=std_logic lab=VSS}
-T {gate wiring} 2220 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPA5 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 30 0 0 {name=l118 sig_type=std_logic lab=a5}
 C {lab_pin.sym} 2380 0 0 0 {name=l119 sig_type=std_logic lab=Q5}
@@ -213,7 +197,3 @@ C {lab_pin.sym} 2780 200 0 0 {name=l139 sig_type=std_logic lab=b5}
 C {lab_pin.sym} 2820 230 0 0 {name=l140 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 200 0 0 {name=l141 sig_type=std_logic lab=VSS}
 T {R_on matches the PMOS within 20% over corners} 2840 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 400 0 0 {name=CB5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2800 370 0 0 {name=l142 sig_type=std_logic lab=b5}
-C {lab_pin.sym} 2800 430 0 0 {name=l143 sig_type=std_logic lab=VSS}
-T {gate wiring} 2820 390 0 0 0.2 0.2 {}
