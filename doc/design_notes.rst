@@ -368,3 +368,92 @@ DAC step at the corners
 Ring and regulator loads in reg_loop
    reg_loop stands rppd resistors in for the ring and driver load at its
    least and most current. No AC run with the real switching load exists.
+
+Drivers layout
+--------------
+
+The drivers are drawn by layout/drivers.tcl (``make layout``) as one row of
+five channels, 53.6 by 29.65 um. In each channel the two VDD buffers sit
+between the VDD rail at the bottom and the VSS rail, and the final inverter
+sits above the VSS rail with its PMOS under the VREG rail at the top. Every
+device is drawn with the schematic's width and fingers. The one exception is
+the 66 um PMOS of P2 and P4, whose 14 fingers are 4.715 um each (66.01 um in
+all) because 4.714 um is off the 5 nm grid. The gates of each final NMOS and
+PMOS meet in one poly bar between them. Both drain bars leave on one Metal2
+riser that runs straight up to P at the top edge, so the wire from each final
+inverter to its pin is the same 10.75 um in every channel. Q comes in from
+the bottom edge in Metal2.
+
+The buffer PMOS sit in a VDD well and the final PMOS in a VREG well, 11 um
+apart, each tied along the length of its rail, and the substrate is tied
+under the VSS rail. The rails are 2 um of Metal1. The script works out the
+worst drop next to the rail width: 0.11 mV with all five strings conducting
+and the rail fed from one end, against 0.44 mV (0.1% of the 0.44 V that
+each string's current times its resistance comes to).
+
+The estimated gate wire loads CB1 to CB5 (5 fF each) left the schematic.
+Magic extracts 6 to 7 fF on each gate net b1 to b5 and 95 fF of wiring in
+all.
+
+signoff/drivers.toml judges the drawn cell on its own: the kit's DRC, LVS
+(30 devices and 13 ports match) and a C-only extraction, then the drivers
+bench on the extracted netlist at tt, ss_cold and ff_hot. The bench drives Q1
+to Q5 30 degrees apart at 1 MHz through 1 kOhm and loads P1 to P5 with their
+strings of rppd units, which end at a 0.44 V mid-rail node. VREG comes
+through 100 Ohm with 400 pF beside it, about the regulator's output impedance
+and capacitor. The bench prints the largest difference between the rise and
+the fall delay from Q to P over the five channels, which the delay_match row
+holds to 100 ps. It also prints the on-resistance of each channel from the
+steady levels before each edge, which no row reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay mismatch (ps)
+     - Largest R_on (% of its string)
+     - R_on high against low (%)
+     - CPU s, timepoints, rejected, iterations
+   * - tt
+     - 27 (P1 and P5)
+     - 0.081
+     - 7.4
+     - 12.0, 3,582, 263, 8,679
+   * - ss_cold
+     - 28 (P5)
+     - 0.092
+     - 12.6
+     - 10.9, 3,548, 243, 8,596
+   * - ff_hot
+     - 25 (P5)
+     - 0.085
+     - 17.4
+     - 11.0, 3,568, 247, 8,606
+
+The figures come from ``signoff run signoff/drivers.toml -j 1`` on
+2026-12-21, which ended in SIGNOFF PASS. The budgets of the architecture are
+100 ps, 0.1% and 20%. The schematic gives the same 27 ps at tt. After the
+wire loads left the schematic, hc at tt (schematic, no mismatch) gave
+-59.57 dBc and 406.71 mVpp, as before, in 197.5 CPU s (25,865 timepoints,
+5,738 rejected, 84,581 iterations). signoff/maris.toml still simulates the
+drivers' schematic, so hc and chip do not see the extraction yet.
+
+Bench edges
+   The Q edges come from a scratch run of johnson6 into the drivers'
+   schematic (2026-12-21). Q3 rose and fell in 84 and 110 ps from 10 to 90%
+   at tt, 117 and 157 ps at ss_cold and 67 and 89 ps at ff_hot. The bench
+   uses the ff_hot edges at every corner, so it is never gentler than the
+   counter.
+
+Crossing times in whole picoseconds
+   ngspice's ``meas ... when`` returned every crossing of the drivers bench
+   on a 1 ps grid, although the time points fall anywhere (a Q crossing that
+   interpolates to 45.3 ps read 45 ps). Each mismatch figure can therefore be
+   up to 2 ps off, which is small against 100 ps.
+
+Fast PMOS at ff_hot
+   The final PMOS and NMOS were sized for equal on-resistance at ss_cold. At
+   ff_hot the PMOS ends up 17% stronger than the NMOS (33 against 40 Ohm on
+   P3), close to the 20% of the architecture, and at ss_cold it is 13%
+   weaker. The delay mismatch stays near 25 ps at every corner, because it is
+   set by the buffers rather than by the last stage.
