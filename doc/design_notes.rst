@@ -392,8 +392,8 @@ and the rail fed from one end, against 0.44 mV (0.1% of the 0.44 V that
 each string's current times its resistance comes to).
 
 The estimated gate wire loads CB1 to CB5 (5 fF each) left the schematic.
-Magic extracts 6 to 7 fF on each gate net b1 to b5 and 95 fF of wiring in
-all.
+Magic extracts 4.7 fF on b1 and b5, 7.3 fF on b2 and b4 and 8.1 fF on b3,
+and 95 fF of wiring in all.
 
 signoff/drivers.toml judges the drawn cell on its own: the kit's DRC, LVS
 (30 devices and 13 ports match) and a C-only extraction, then the drivers
@@ -452,8 +452,8 @@ Crossing times in whole picoseconds
    up to 2 ps off, which is small against 100 ps.
 
 Fast PMOS at ff_hot
-   The final PMOS and NMOS were sized for equal on-resistance at ss_cold. At
-   ff_hot the PMOS ends up 17% stronger than the NMOS (33 against 40 Ohm on
-   P3), close to the 20% of the architecture, and at ss_cold it is 13%
-   weaker. The delay mismatch stays near 25 ps at every corner, because it is
-   set by the buffers rather than by the last stage.
+   The final PMOS was sized for 0.1% of its string at ss_cold, where its
+   gate drive is only VREG, and the NMOS to match it within 20% over the
+   corners. At ff_hot the PMOS ends up 17% stronger than the NMOS (33
+   against 40 Ohm on P3), close to that 20%, and at ss_cold it is 13%
+   weaker. The delay mismatch stays between 25 and 28 ps at every corner.
