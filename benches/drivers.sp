@@ -118,7 +118,7 @@ foreach k 1 2 3 4 5
   meas tran current_high avg current from=$&high_from to=$&high_to
   meas tran level_low avg v(p$k) from=$&low_from to=$&low_to
   meas tran current_low avg current from=$&low_from to=$&low_to
-  if drop_high < 0 | current_high <= 0 | level_low < 0 | current_low >= 0
+  if drop_high < 0 | across_high <= 0 | current_high <= 0 | level_low < 0 | current_low >= 0
     let failed = 1
   else
     let string = across_high / current_high
