@@ -418,20 +418,21 @@ steady levels before each edge, which no row reads.
      - 27 (P1 and P5)
      - 0.081
      - 7.4
-     - 12.0, 3,582, 263, 8,679
+     - 10.6, 3,582, 263, 8,679
    * - ss_cold
      - 28 (P5)
      - 0.092
      - 12.6
-     - 10.9, 3,548, 243, 8,596
+     - 13.3, 3,548, 243, 8,596
    * - ff_hot
      - 25 (P5)
      - 0.085
      - 17.4
-     - 11.0, 3,568, 247, 8,606
+     - 13.6, 3,568, 247, 8,606
 
 The figures come from ``signoff run signoff/drivers.toml -j 1`` on
-2026-12-21, which ended in SIGNOFF PASS. The budgets of the architecture are
+2026-12-21, which ended in SIGNOFF PASS after about 70 s of wall time
+(CPU times vary by a few seconds with the load on the machine). The budgets of the architecture are
 100 ps, 0.1% and 20%. The schematic gives the same 27 ps at tt. After the
 wire loads left the schematic, hc at tt (schematic, no mismatch) gave
 -59.57 dBc and 406.71 mVpp, as before, in 197.5 CPU s (25,865 timepoints,
