@@ -431,13 +431,14 @@ steady levels before each edge, which no row reads.
      - 13.6, 3,568, 247, 8,606
 
 The figures come from ``signoff run signoff/drivers.toml -j 1`` on
-2026-12-21, which ended in SIGNOFF PASS after about 70 s of wall time
-(CPU times vary by a few seconds with the load on the machine). The budgets of the architecture are
-100 ps, 0.1% and 20%. The schematic gives the same 27 ps at tt. After the
-wire loads left the schematic, hc at tt (schematic, no mismatch) gave
--59.57 dBc and 406.71 mVpp, as before, in 197.5 CPU s (25,865 timepoints,
-5,738 rejected, 84,581 iterations). signoff/maris.toml still simulates the
-drivers' schematic, so hc and chip do not see the extraction yet.
+2026-12-21, which ended in SIGNOFF PASS after about 70 s of wall time (CPU
+times vary by a few seconds with the load on the machine). The budgets of
+the architecture are 100 ps, 0.1% and 20%. The schematic gives the same
+27 ps at tt. After the wire loads left the schematic, hc at tt (schematic,
+no mismatch) gave -59.57 dBc and 406.71 mVpp, as before, in 197.5 CPU s
+(25,865 timepoints, 5,738 rejected, 84,581 iterations). signoff/maris.toml
+still simulates the drivers' schematic, so hc and chip do not see the
+extraction yet.
 
 Bench edges
    The Q edges come from a scratch run of johnson6 into the drivers'
