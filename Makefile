@@ -38,6 +38,7 @@ build/layout/%.gds: layout/%.tcl
 
 test: netlists layout
 	python3 -m pytest -q tests
+	signoff run signoff/drivers.toml
 	signoff run signoff/maris.toml
 
 # datasheet picture from the hc run at tt (needs matplotlib)

@@ -66,6 +66,11 @@ if $alive > 0 and loop_unity_hz > 0 and loop_phase_deg > -999
   let pm = 180 + loop_phase_deg
   echo "phase_margin_deg = $&pm"
 end
+let loop_1mhz_db = -1000
+meas ac loop_1mhz_db find loop_db at=1e6
+if $alive > 0 and loop_1mhz_db > -999
+  echo "loop_gain_1mhz_db = $&loop_1mhz_db"
+end
 if $alive > 0 and loop_at_180_db < 999
   let gm = -loop_at_180_db
   echo "gain_margin_db = $&gm"

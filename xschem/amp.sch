@@ -16,12 +16,12 @@ C {lab_pin.sym} 180 0 0 0 {name=p7 lab=IB}
 C {lab_pin.sym} 220 30 0 1 {name=p8 lab=VSS}
 C {lab_pin.sym} 220 0 0 1 {name=p9 lab=VSS}
 T {bias diode, the unit of every NMOS mirror} 240 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MT l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MT l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=p10 lab=tail}
 C {lab_pin.sym} 580 0 0 0 {name=p11 lab=IB}
 C {lab_pin.sym} 620 30 0 1 {name=p12 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=p13 lab=VSS}
-T {tail, 8 units} 640 45 0 0 0.2 0.2 {}
+T {tail, 10 units, for 20 dB of loop gain at 1 MHz at ss_cold} 640 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M1 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=p14 lab=n1l}
 C {lab_pin.sym} 980 0 0 0 {name=p15 lab=INN}
@@ -58,18 +58,18 @@ C {lab_pin.sym} 580 200 0 0 {name=p35 lab=d1l}
 C {lab_pin.sym} 620 230 0 1 {name=p36 lab=o1}
 C {lab_pin.sym} 620 200 0 1 {name=p37 lab=VDD}
 T {load mirror} 640 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MO l=0.5u w=70u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MO l=0.5u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=p38 lab=VDD}
 C {lab_pin.sym} 980 200 0 0 {name=p39 lab=o1}
 C {lab_pin.sym} 1020 230 0 1 {name=p40 lab=OUT}
 C {lab_pin.sym} 1020 200 0 1 {name=p41 lab=VDD}
-T {output, 7 load widths for zero systematic offset} 1040 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MS l=1u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output, 5 load widths for zero systematic offset with 18 sink and 5 load units} 1040 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MS l=1u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 1 {name=p42 lab=OUT}
-C {lab_pin.sym} 1380 200 0 0 {name=p43 lab=IB}
+C {lab_pin.sym} 1380 200 0 0 {name=p43 lab=sg}
 C {lab_pin.sym} 1420 230 0 1 {name=p44 lab=VSS}
 C {lab_pin.sym} 1420 200 0 1 {name=p45 lab=VSS}
-T {output sink, 20 units} 1440 245 0 0 0.2 0.2 {}
+T {output sink, 18 units, its gate driven with MO's through CAB (class AB)} 1440 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MB1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=p46 lab=pc}
 C {lab_pin.sym} 1780 200 0 0 {name=p47 lab=IB}
@@ -94,11 +94,11 @@ C {lab_pin.sym} 580 400 0 0 {name=p59 lab=ncas}
 C {lab_pin.sym} 620 430 0 1 {name=p60 lab=tail}
 C {lab_pin.sym} 620 400 0 1 {name=p61 lab=VSS}
 T {cascode bias from the tail node, so it follows the input common mode; L sets the input pair VDS} 640 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 400 0 0 {name=CC model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 400 0 0 {name=CC model=cap_cmim w=19.9u l=19.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 370 0 1 {name=p62 lab=n1r}
 C {lab_pin.sym} 1000 430 0 1 {name=p63 lab=OUT}
-T {indirect Miller capacitor, 0.67 pF, sets GBW with the pair gm} 1040 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 400 0 0 {name=CD model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
+T {indirect Miller capacitor, 0.6 pF, sets GBW with the pair gm; smaller leaves under 55 deg at ff_hot} 1040 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 400 0 0 {name=CD model=cap_cmim w=19.9u l=19.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 370 0 1 {name=p64 lab=n1l}
 C {lab_pin.sym} 1400 430 0 1 {name=p65 lab=VSS}
 T {copy of CC on the diode side, so supply ripple common to both cascode sources cancels in the mirror} 1440 445 0 0 0.2 0.2 {}
@@ -130,3 +130,11 @@ C {sg13g2_pr/cap_cpara.sym} 1800 600 0 0 {name=CW5 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 1800 570 0 1 {name=p78 lab=n1l}
 C {lab_pin.sym} 1800 630 0 1 {name=p79 lab=VSS}
 T {wire} 1840 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 400 0 0 {name=CAB model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 370 0 1 {name=p70 lab=o1}
+C {lab_pin.sym} 2600 430 0 1 {name=p71 lab=sg}
+T {0.5 pF carries the output drive to the sink gate too; HD2 at ss_cold -59 to -77 dBc, more costs supply rejection} 2640 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2600 0 0 0 {name=RSG w=0.5e-6 l=170e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 -30 0 0 {name=p72 lab=IB}
+C {lab_pin.sym} 2600 30 0 0 {name=p73 lab=sg}
+T {about 0.5 MOhm sets the sink gate to the mirror bias with no DC current; with CAB and the gate the corner is about 0.4 MHz, so the gate settles within 2 us of start-up} 2620 -10 0 0 0.2 0.2 {}
