@@ -80,6 +80,31 @@ Filter too weak at ff_hot
    against the 43 dB that harmonics 11 and 13 need. The corner moved to
    1.72 MHz and the gain was retuned with the real amplifier in place.
 
+Distortion of the class-A output stage
+   With an ideal 1 MHz source in place of the network, the lowpass gave
+   -63.7, -59.3 and -67.9 dBc (tt, ss_cold, ff_hot), all of it HD2, with
+   22.5, 18.1 and 26.5 dB of loop gain at 1 MHz. The same run with an ideal
+   amplifier gave -127 dBc or better, so the passives add nothing. The
+   output sink carried a fixed current while the output PMOS alone followed
+   the load, and at ss_cold the load current is a third of the sink's.
+   More sink current would have broken the 150 uA budget at ff_hot, where
+   the amplifier already drew 136 uA.
+
+   The sink's gate is now driven together with MO's gate through 0.5 pF
+   (CAB) and held at the mirror bias by about 0.5 MOhm of rhigh, so the
+   stage works class AB. The tail went from 8 to 10 units and the sink from
+   20 to 18, CC from 0.67 to 0.6 pF, and MO from 7 to 5 load widths to keep
+   the systematic offset at zero. Results (amp_loop and a scratch lowpass
+   run, 2026-12-21, tt / ss_cold / ff_hot): HD2 -72.9 / -77.4 / -70.8 dBc,
+   loop gain at 1 MHz 24.9 / 20.6 / 28.7 dB, phase margin 63.2 / 70.5 /
+   56.5 deg, supply rejection 40.6 / 37.3 / 46.8 dB, 93 / 65 / 135 uA. hc
+   moved from -59.57 to -62.36 dBc at tt and from -57.67 to -66.21 dBc at
+   ss_cold (schematic drivers and network). A larger CAB (1 pF) cost 2 dB
+   of supply rejection for no better THD, and a smaller CC (0.5 pF) left
+   54.6 deg at ff_hot. The supply crossings gave 21.3 dB and 69.5 deg
+   (ss at 1.32 V) and 28.2 dB and 57.4 deg (ff at 1.08 V). The loop gain at 1 MHz is now a row of our
+   own, amp_loop_gain.
+
 Clock generation
 ----------------
 
@@ -348,13 +373,6 @@ yet. These stay on the pending list.
 
 Open points
 -----------
-
-Amplifier distortion at ss_cold
-   A scratch run of the lpf with a 1 MHz sine from an ideal source gave
-   -63.7, -59.3 and -67.9 dBc (tt, ss_cold, ff_hot), mostly HD2, with 22.5,
-   18.1 and 26.5 dB of loop gain at 1 MHz. The THD budget allots -65 dBc and asks
-   for 20 dB. More output-stage current or GBW would fix it, but both press
-   on the 150 uA budget at ff_hot and on the phase margin.
 
 DAC step at the corners
    The largest step between adjacent codes is 2.39% at tt, 2.32% at
