@@ -35,7 +35,3 @@ C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RD[9:0] w=1e-6 l=15.3e-6 model=rppd body
 C {lab_pin.sym} 1400 -30 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1400 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
 T {dummies at the array ends, shorted} 1420 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=CX model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 0 {name=l20 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1600 30 0 0 {name=l21 sig_type=std_logic lab=VSS}
-T {estimated wiring of the five strings to the common node} 1620 -10 0 0 0.2 0.2 {}
