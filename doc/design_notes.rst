@@ -368,3 +368,120 @@ DAC step at the corners
 Ring and regulator loads in reg_loop
    reg_loop stands rppd resistors in for the ring and driver load at its
    least and most current. No AC run with the real switching load exists.
+
+rnet layout
+-----------
+
+The network is drawn by ``layout/rnet.tcl`` as five rows of 21 rppd units
+(w 1 um, l 15.3 um) on a 2.0 um by 17.0 um grid. The 95 string units fill
+columns -9 to 9, and columns -10 and 10 hold the ten dummies, so every row
+ends in a dummy at both sides. The dummies, two substrate ties and a Metal1
+ring form VSS. The cell is 44.9 um by 97.0 um.
+
+Each column belongs to one string, or to two that meet at one row gap, so
+every string is a few vertical runs joined in Metal1 across the row gaps.
+Four split columns are the fewest for which the sums of x and of y over
+each string's units can all be zero, which puts every string on the
+array's centroid. The placement in the script is the one of those orders
+whose strings come closest in mean x squared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - String
+     - Units
+     - Full columns
+     - Split columns (rows)
+   * - P1
+     - 26
+     - -5, -3, 3, 8
+     - -9 (0 to -2), 4 (2 to 0)
+   * - P2
+     - 15
+     - -7, 1, 6
+     -
+   * - P3
+     - 13
+     - 0
+     - -9 and 9 (2, 1), -4 and 4 (-1, -2)
+   * - P4
+     - 15
+     - -6, -1, 7
+     -
+   * - P5
+     - 26
+     - -8, -2, 2, 5
+     - 9 (0 to -2), -4 (2 to 0)
+
+A run that reaches the top or bottom row ends on a Metal1 stub to a Metal2
+track beyond the array. A run that ends at a split climbs to Metal3 and
+runs back over its own units to the same edge, so no wire crosses the
+array sideways. Every string has its own track at each edge and is linked
+in series along it. The 13-unit string cannot keep its links apart on one
+track and takes a second. Every string ends on the bottom edge, where a
+Metal2 bus centred on the array collects X.
+
+EXTBlock missing from Magic's GDS
+   Magic's output rule for EXTBlock (111/0) gives nothing, even for a bare
+   rppd body, and its input rules recognise rppd only under EXTBlock, so
+   the GDS read back for LVS would hold plain poly. The script writes one
+   EXTBlock rectangle over all units as a small GDS of its own, reads it
+   with ``gds readonly true`` and places it in the top cell, so Magic
+   copies it into rnet.gds unchanged. The pSD of the substrate ties stays
+   0.57 um outside it (EXTB.c asks 0.31 um). The units use ``bar 0``
+   (CntB.h1).
+
+No mirror-symmetric placement exists
+   The first plan put the 13-unit string in the centre column and made P5 a
+   mirror image of P1 and P4 of P2. P2's three columns must then sum to
+   zero, which needs an even sum of their distances from the centre, and
+   P1's columns weighted by their unit counts must too, which needs an even
+   sum of the other six distances. The nine distances 1 to 9 add up to 45,
+   so both cannot hold. The placement used is mirror symmetric for P2 and
+   P4 and for the split columns, and P1 and P5 differ only in using columns
+   3 and -3 against 2 and -2.
+
+Extracted netlist
+   The extraction keeps all 105 units as separate instances with their
+   mismatch. It also gives every rppd body a floating node of about 2.8 fF
+   to VSS, which is Magic's view of the body under the metal and not a real
+   net. Of the 375 fF that the extraction reports for the cell, 281 fF sit
+   on these nodes. X carries 12.5 fF of wiring against the 30 fF estimate
+   that the schematic had.
+
+String weights
+   The weights row of the rnet configuration holds the largest error of a
+   string's conductance against the 13-unit string, over 13:15:26, at
+   0.45% or less with 30 mismatch samples at each corner. Ratio errors e on
+   the four outer strings leave at most 0.22e of HD3 (0.13e, 0.095e and
+   0.074e of HD5 to HD9) before the lowpass, which takes 10.3 dB off HD3 at
+   ff_hot, its weakest corner. With the worst signs the sum is 0.068e, so
+   the -70 dBc line of the THD budget allows 0.46%. The filter figures come
+   from an AC run of the lowpass with the real amplifier at each corner
+   (scratch deck, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Run
+   * - DRC, kit KLayout deck
+     - no errors
+     - ``signoff run -j 1 signoff/rnet.toml``, 2026-12-21
+   * - LVS against the schematic
+     - match
+     - same run
+   * - extracted capacitance
+     - 375 fF, 281 fF of it on floating body nodes and 12.5 fF on X
+     - same run
+   * - weights, worst of 30 samples
+     - 0.412%, 0.412% and 0.412% at tt, ss_cold and ff_hot (limit 0.45%)
+     - same run
+   * - hc at tt, schematic without the estimated load at X
+     - THD -59.55 dBc, 407.1 mVpp (263.7 CPU s)
+     - ``signoff sim signoff/maris.toml hc --corner tt --samples 0``, 2026-12-21
+
+A sample keeps its seed at every corner and draws nearly the same unit
+mismatch there, so the three corners agree to within 0.001%. hc still simulates the schematic of rnet,
+because the top configuration has no layout entry for it yet.
