@@ -449,6 +449,23 @@ Extracted netlist
    on these nodes. X carries 12.5 fF of wiring against the 30 fF estimate
    that the schematic had.
 
+Extracted network slows the default solver
+   Each floating body node couples to the unit's own terminals and to the
+   wiring and terminals around it, so the extracted rnet ties the string
+   nodes into one mesh. With the default sparse solver the fill-in of hc's
+   matrix rose from 1,971 to 18,616 entries and the factor time over the
+   first 4 us from 4.2 to 94.9 s (159.6 against 61.9 CPU s, with the same
+   6,083 and 6,051 timepoints). A whole hc run with the extracted rnet
+   did not finish within its 10 minutes. In a scratch copy, dropping every
+   capacitor on a body node brought the fill-in back to 2,663, while
+   dropping only those between neighbouring bodies left it at 18,936. With ``klu`` the extracted run had a fill-in of 5,730 and
+   took 43.2 s over 4 us, and the whole hc run took 181.9 CPU s (26,100
+   timepoints, 5,823 rejected, 85,316 iterations) for -59.41 dBc and
+   406.7 mVpp against -59.55 dBc and 407.1 mVpp on the schematic (scratch
+   configurations at tt, 2026-12-21). Other simulations on the machine make
+   the load times of these runs differ by up to a third, so the factor
+   times are the fair comparison.
+
 String weights
    The weights row of the rnet configuration holds the largest error of a
    string's conductance against the 13-unit string, over 13:15:26, at
