@@ -43,6 +43,10 @@ CADC out 0 2p
 .save v(vsupply) v(out) v(clk12) v(done) v(count_rn) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(VSUP)
 .save v(xdut.vreg)
 .save v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(xdut.q6)
+* The extracted network gives every rppd body a node of its own coupled to
+* its neighbours, which the default sparse solver fills in badly.
+.option klu
+
 .control
 * RST_N at 5 us, DONE about 25.4 us later, then 1.5 us of settling and 4
 * periods at the slowest frequency the frequency row allows (0.96 MHz)

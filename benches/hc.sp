@@ -35,6 +35,10 @@ RADC out 0 50k
 CADC out 0 2p
 
 .save v(out) v(vreg) i(VSUP)
+* The extracted network gives every rppd body a node of its own coupled to
+* its neighbours, which the default sparse solver fills in badly.
+.option klu
+
 .control
 tran 1n 12u 0 2n
 rusage all
