@@ -21,29 +21,30 @@ C {lab_pin.sym} 20 120 0 0 {name=l5 lab=INB}
 C {lab_pin.sym} -20 150 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} 20 180 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 150 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pull-down 4x the keeper so it wins at ss_cold} 340 185 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pulls XB low while the mirror is off; wide, so the fall matches the mirror's rise} 340 185 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 120 0 0 {name=l9 lab=XB}
 C {lab_pin.sym} 280 150 0 0 {name=l10 lab=IN}
 C {lab_pin.sym} 320 180 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 320 150 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {same as the other side for a 50% duty} 640 185 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 120 0 0 {name=l13 lab=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MNA l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror input, long and narrow so the static current stays a few uA} 640 185 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 120 0 0 {name=l13 lab=D}
 C {lab_pin.sym} 580 150 0 0 {name=l14 lab=INB}
 C {lab_pin.sym} 620 180 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 620 150 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPB l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l17 lab=VDD}
-C {lab_pin.sym} 280 0 0 0 {name=l18 lab=X}
+C {lab_pin.sym} 280 0 0 0 {name=l18 lab=D}
 C {lab_pin.sym} 320 30 0 0 {name=l19 lab=XB}
 C {lab_pin.sym} 320 0 0 0 {name=l20 lab=VDD}
-T {weak keepers, the NMOS must win at ss_cold} 360 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror output, twice the diode, pulls XB high while IN is low. No latch here: a regenerative pair that flips slowly during the ramp made Newton iterates diverge} 360 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPA l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l21 lab=VDD}
-C {lab_pin.sym} 580 0 0 0 {name=l22 lab=XB}
-C {lab_pin.sym} 620 30 0 0 {name=l23 lab=X}
+C {lab_pin.sym} 580 0 0 0 {name=l22 lab=D}
+C {lab_pin.sym} 620 30 0 0 {name=l23 lab=D}
 C {lab_pin.sym} 620 0 0 0 {name=l24 lab=VDD}
+T {mirror diode} 640 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPO1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {restoring buffer on VDD} 940 35 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -30 0 0 {name=l25 lab=VDD}
