@@ -134,6 +134,30 @@ Ring spread over corners
    starve devices placed at the outputs kicked the shared bias lines, so both
    were dropped.
 
+Level shifter latch flipped slowly during the supply ramp
+   With the drawn network the whole circuit needs the KLU solver (see "Drawn
+   core" below), and the first chip run at tt with it stopped with "timestep
+   too small" at 1.67 us, inside the 2 us ramp. A probe that prints node
+   voltages at every Newton iterate (a Verilog-A module loaded beside the
+   deck, scratch) showed the cause. VREG trails VDD during the ramp (0.63 V
+   at VDD = 1.015 V), so the cross-coupled latch sat in the state opposite
+   to its input, with X at -0.13 V and XB at 0.69 V, while its pull-down
+   (gate at VREG) slowly gained on the keeper (gate at -0.13 V). Near the
+   flip the iterates swung X between -0.57 and +0.36 V without converging
+   for about a hundred iterates, then the counter's clock buffer nodes and
+   everything else ran off to 1e4 to 1e22 V, and every retry started from
+   there. A latch that flips by slow contention is a bifurcation that the
+   PSP model, without junction limiting, cannot take in one step.
+
+   The level shifter is now a current-mirror stage with no latch. INB turns
+   on a long, narrow NMOS into a PMOS diode (a few uA), the mirror twice the
+   diode pulls XB high, and IN pulls XB low directly. The chip deck that
+   stopped at 1.67 us ran through 3 us with it (scratch, KLU, tt). The ring
+   bench gives the same frequencies as before (12.07 MHz at code 16 at tt,
+   9.99 at ss_cold, 12.53 at ff_hot) and a duty cycle of 50.0 to 50.5%
+   (ring, all corners and the two supply crossings, 2026-12-21) against
+   50.6 to 51.2% with the latch.
+
 Ring bench measured code 0 too early
    Code 0 was measured at 1.3 us, before bias and iref had settled at
    ss_cold, which showed a false 6.3% step. Code 0 is now held until 5.1 us.
