@@ -100,8 +100,11 @@ so, together with the part that will provide it.
      - Can pass the thd row falsely
      - hc must take the extracted drivers and rnet netlists of the same run,
        with unit mismatch kept, and fail when either is missing.
-     - Not covered yet (drivers and rnet are not drawn). The thd row stays
-       on the pending list with its schematic figure.
+     - drivers and rnet are drawn (layout/drivers.tcl, layout/rnet.tcl) and
+       every bench of the top configuration simulates their extracted
+       netlists from the same run. A missing layout fails their DRC, LVS
+       and extraction checks. The README compares hc on the schematics and
+       on the extracted core at every corner.
    * - 11
      - With the tone moved into chip and a shorter run, the counter, drivers
        and filter still switch from RST_N to the end, about 31 us at the full
