@@ -368,3 +368,78 @@ DAC step at the corners
 Ring and regulator loads in reg_loop
    reg_loop stands rppd resistors in for the ring and driver load at its
    least and most current. No AC run with the real switching load exists.
+
+hc mismatch stalls
+------------------
+
+Bench clock loses the end of an edge
+   Samples 13 and 29 of the 30-sample hc run at tt stopped at 10.4167 us
+   with "trouble with node vdd". That is the start of the 102nd rising edge
+   of the bench clock, and the fault lies in the breakpoints that ngspice
+   sets for this edge, not in the counter. The pulse source finds its place
+   in the period as (t - TD) - PER floor((t - TD) / PER). The edge's start
+   was accepted one ulp early (10.416663299999998 us instead of
+   10.4166633 us), so the floor came out one period short and the source
+   took itself to be at the end of the low phase. It asked for a breakpoint
+   2e-22 s ahead, which was dropped as too close to the current one, and
+   never asked for the end of the rise. After a breakpoint ngspice steps a
+   tenth of the distance to the next one or of the last step, and with none
+   within 2 ns that is a tenth of the 2 ns maximum step. The next attempt
+   was therefore 200 ps long, two thirds of the 300 ps edge, and took ck
+   from 0 to 0.78 V in one step.
+
+   The breakpoint times follow from the source alone, so every sample meets
+   this edge in the same way (the same accepted time was found in samples 1,
+   13 and 29). The same 200 ps attempt, with iterates outside -1 to 2.5 V,
+   also shows up 200 ps after the start of 9 to 12 other rising edges of
+   each run (2.25, 3.25, 4.25, 6.25, 8.25 and 10.25 us in all three), and
+   there a retry converges. The 8 us version of hc stopped at 1.117, 2.117
+   and 3.117 us in its four stalled samples (from its logs). These are
+   starts of rising edges whose phase floors one period short even when the
+   start time is exactly rounded.
+
+Newton runaway on the 200 ps step
+   On that step Newton must switch the clock buffer and the flip-flop that
+   toggles (X6, Q6 rising) from the solution before the edge. In sample 13
+   cki reached 1.77 V at the third iterate and Q6 2.39 V at the fifth.
+   At the sixth, the three gates that Q6 drives were thrown below ground
+   (QB6 -2.3 V, the dummy load q6d -3.0 V and X6's slave keeper node s2
+   -2.8 V). Through QB6 the error spread into X1, X2, X3 and the drivers
+   (p1 -12 V), reached vdd at the 33rd iterate (13.6 V) and overflowed to NaN
+   at the 37th, after -5,420 V and -1.7e7 V. Every retry (25, 3.1 and
+   0.39 ps, down to 2.5e-21 s) started from the NaN iterate, for the reason
+   given under "Transient stalls at a relative tolerance of 1e-3". Sample 29
+   took the same path (Q6 2.19 V, QB6 -2.84 V, q6d -3.73 V). In sample 1 the
+   200 ps attempt at this edge also failed, but its iterates stayed finite
+   and the 25 ps retry converged. At every such edge the first nodes to
+   leave -1 to 2.5 V are the gates driven by the flip-flop output that
+   rises (the drivers' first inverters, q6d, s2 and QB), after that output
+   has overshot to 2.1 to 2.4 V.
+
+   The figure used below is the number of Newton attempts in a whole run
+   with an iterate outside -1 to 2.5 V on any of the 73 counter, clock and
+   driver-input nodes, counted by a zero-current probe compiled with
+   OpenVAF. Without any change it is 11, 10 and 13 for samples 1, 13 and 29
+   (hc, tt, scratch copies of the signoff decks, 2026-12-21).
+
+Counter changes tried
+   Whether such an attempt ends in NaN is a matter of odds, and a change in
+   the counter only moves the stall. With 2 fF of estimated wire load on
+   every internal node, Q and QB of each flip-flop, the figure was 9, 12 and
+   10, and sample 13 then stopped at 11.0 us, 200 ps into the 109th rising
+   edge, which had lost the end of its rise in the same way. The flip-flop
+   was left as it is.
+
+A breakpoint at the end of every clock edge
+   A second pulse source whose corners fall on the ends of the clock's rise
+   and fall (VMARK, pulse(0 1 2.0003u 1f 1f 41.6664n 83.3333n) into 1 kOhm,
+   VCLK and the options unchanged) restores the missing breakpoints. With
+   it, scratch copies of the 30 mismatch decks at tt all ran to 12 us, none
+   had an attempt outside -1 to 2.5 V, and THD ranged from -60.34 to
+   -58.83 dBc (sample 19). Samples 13 and 29 gave -60.14 and -59.11 dBc, and
+   no other sample moved by more than 0.002 dB. The nominal decks at ss_cold
+   and ff_hot gave -57.67 and -58.48 dBc, as before. The price is about 13%
+   more timepoints and 8% more iterations (29,367 against 26,023 timepoints
+   and 91,385 against 85,003 iterations at ss_cold). The bench itself still
+   has the bare pulse source, so thd_mismatch stays on the pending list
+   until hc takes the marker.
