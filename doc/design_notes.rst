@@ -438,8 +438,10 @@ A breakpoint at the end of every clock edge
    had an attempt outside -1 to 2.5 V, and THD ranged from -60.34 to
    -58.83 dBc (sample 19). Samples 13 and 29 gave -60.14 and -59.11 dBc, and
    no other sample moved by more than 0.002 dB. The nominal decks at ss_cold
-   and ff_hot gave -57.67 and -58.48 dBc, as before. The price is about 13%
-   more timepoints and 8% more iterations (29,367 against 26,023 timepoints
-   and 91,385 against 85,003 iterations at ss_cold). The bench itself still
+   and ff_hot gave -57.67 and -58.48 dBc, as before, and at tt -59.57 dBc
+   with and without the marker. The price is about 13% more timepoints and
+   8% more iterations (29,393 against 26,023 timepoints and 91,534 against
+   85,019 iterations at tt), though the two tt runs side by side took about
+   the same CPU time (224 and 228 s). The bench itself still
    has the bare pulse source, so thd_mismatch stays on the pending list
    until hc takes the marker.
