@@ -14,10 +14,17 @@ CBYP vdd 0 200p
 VREFS vrefs 0 pwl(0 0 1u 0.55)
 RREF vrefs vref 1k
 
-* bench clock and reset, 300 ps edges through a gate's output resistance
-* With 200 ps edges, 4 of 30 mismatch samples stalled at one clock edge.
-VCLK clks 0 pulse(0 {vdd} 2u 300p 300p 41.3667n 83.3333n)
+* bench clock and reset, with CLK12's edges at ff_hot (107 and 73 ps from
+* 10 to 90%) through a gate's output resistance
+VCLK clks 0 pulse(0 {vdd} 2u 130p 90p 41.5567n 83.3333n)
 RCLK clks ck 200
+
+* The pulse source places itself in its period with a floor, and an edge
+* start accepted one ulp early floors a period short, so the end of that
+* rise is never set as a breakpoint and the next step spans most of the
+* edge. This source puts breakpoints at the ends of every rise and fall.
+VMARK mark 0 pulse(0 1 2.00013u 1f 1f 41.6467n 83.3333n)
+RMARK mark 0 1k
 VRST rsts 0 pwl(0 0 1.9u 0 1.9002u {vdd})
 RRST rsts rn 1k
 
