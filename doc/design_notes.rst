@@ -386,14 +386,38 @@ scratch decks with the kit's corner libraries, which are not kept.
      - the same four crossings
      - settle_fast_us 1.081 or less, phase margin 66.2 deg or more,
        abs(Z_out) 113.2 Ohm or less, iref phase margin 55.3 deg or more
+   * - johnson6, drivers, rnet, lpf (hc, drawn drivers and network)
+     - ss, -20 C, 1.32 V
+     - THD -65.88 dBc, 391.2 mVpp
+   * - johnson6, drivers, rnet, lpf (hc)
+     - ff, 85 C, 1.08 V
+     - THD -58.72 dBc, 404.9 mVpp (bench clock of 300 ps edges without the
+       breakpoint marker)
+   * - johnson6, drivers, rnet, lpf (hc, scratch)
+     - ss, -20 C, 1.08 V, rppd and cap bcs
+     - THD -58.23 dBc, 405.1 mVpp
+   * - johnson6, drivers, rnet, lpf (hc, scratch)
+     - ff, 85 C, 1.32 V, rppd and cap wcs
+     - THD -65.66 dBc, 387.7 mVpp
+   * - amp (amp_loop)
+     - ss at 1.32 V, ff at 1.08 V
+     - loop gain at 1 MHz 21.3 and 28.2 dB, phase margin 69.5 and 57.4 deg
+   * - lshift (ring)
+     - ss at 1.32 V, ff at 1.08 V
+     - duty 50.02% and 50.25%, code 16 at 10.30 and 12.23 MHz
 
 The ring, startup, reg_loop and iref_loop figures are from runs of
 2026-12-21 after the multi-finger merges. Code 16 stays within 0.81 to 1.32
 of tt and two codes are spare at each end everywhere, but at ss_cold code 29
 lies only 0.6% above 12 MHz, and the DAC step exceeds the 2.5% of the plan
 with ff transistors (2.57 to 2.58%, always the step from code 0 to 1).
-johnson6, drivers, rnet and the hc bench have not been run at any crossing
-yet. These stay on the pending list.
+The hc crossings ran on 2026-12-21 with the class-AB amplifier and the
+extracted drivers and network, the supply crossings through ``signoff sim
+... --at vdd=`` and the passives crossings as scratch copies of the
+ss_cold deck with the kit's corner libraries swapped. Every one stays far
+inside the thd row (-50 dBc) and the amplitude row (340 to 460 mVpp). The
+amplifier and the level shifter were run again at the supply crossings
+after their redesign.
 
 Open points
 -----------
