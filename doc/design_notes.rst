@@ -733,6 +733,9 @@ A breakpoint at the end of every clock edge
    with and without the marker. The price is about 13% more timepoints and
    8% more iterations (29,393 against 26,023 timepoints and 91,534 against
    85,019 iterations at tt), though the two tt runs side by side took about
-   the same CPU time (224 and 228 s). The bench itself still
-   has the bare pulse source, so thd_mismatch stays on the pending list
-   until hc takes the marker.
+   the same CPU time (224 and 228 s). hc now carries the
+   marker, with the bench clock's edges set to CLK12's at ff_hot (130 and
+   90 ps ramps through 200 Ohm). With the class-AB amplifier and the drawn
+   drivers and network, all 30 samples at tt ran through and gave -62.58 to
+   -61.72 dBc, with -62.13 dBc for the nominal deck (signoff sim hc
+   --samples 30, 2026-12-21).

@@ -6,8 +6,10 @@ the channel's ADC input (2 pF in parallel with 50 kOhm). The sine comes from
 harmonic cancellation: a trimmed 12 MHz ring oscillator clocks a six-stage
 Johnson counter, five drivers on a regulated rail weight the counter's phases
 through rppd strings of 13, 15 and 26 units, and an inverting third-order
-lowpass around a two-stage Miller amplifier removes what the cancellation
-leaves (harmonics 11 and 13 and above).
+lowpass around a two-stage amplifier with a class-AB output removes what the
+cancellation leaves (harmonics 11 and 13 and above). The drivers and the
+resistor network are drawn, and every simulation of the whole uses their
+extracted netlists.
 
 ```
  VREF ──┬──────────────┬───────────────────────────────────────────────┐
@@ -139,7 +141,9 @@ that CI allows. Both stand on the pending list.
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` here),
 ngspice 45 with Icarus Verilog co-simulation (`ivlng`), xschem, Icarus Verilog,
-Python 3 with NumPy and pytest (matplotlib for `make plots` only), and `signoff`, the project's sign-off command.
+Magic and KLayout (its Python module draws the layout pictures), Python 3 with
+NumPy and pytest (matplotlib for `make plots` only), and `signoff`, the
+project's sign-off command.
 `signoff` is a tool that the project needs, not part of it: it runs the benches
 at the corners of the specification and judges every row. Only a final line
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing is
@@ -156,8 +160,11 @@ Run the tests (this is what CI runs, after installing what it uses):
 
     make test
 
-`make test` runs the measurement's unit tests and then `signoff run
-signoff/maris.toml` on every row and corner. `bash .ci/run` does the same from
+`make test` draws the layouts (`make layout`), runs the measurement's unit
+tests, then `signoff run` on the drivers and the network alone
+(signoff/drivers.toml, signoff/rnet.toml: DRC, LVS, extraction and one row
+each) and on signoff/maris.toml, every row at every corner. Each run ends in
+its own verdict line. `bash .ci/run` does the same from
 a clean build and prints the pending list at the end.
 
 ## Layout of the repository
@@ -167,10 +174,11 @@ a clean build and prints the pending list at the end.
 | xschem/ | leaf cells as xschem schematics (bias, ldo, iref, ring_dac, ring, lshift, dff, drivers, rnet, amp) |
 | spice/ | SPICE levels above them: johnson6, lpf, maris |
 | rtl/ | trim_search in SystemVerilog (benches/trim_search_cosim.sv wraps it for co-simulation) |
+| layout/ | Magic Tcl scripts of the drawn cells (drivers, rnet) |
 | benches/ | ngspice testbenches, one a row group |
-| python/maris/ | the THD, spur and power measurement, the results table with each run's cost, and the datasheet plot |
+| python/maris/ | the THD, spur and power measurement, the results table with each run's cost, the datasheet plot and the layout pictures |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and design notes |
-| tests/ | unit tests of the measurement |
+| tests/ | unit tests of the measurement, and the planted faults that signoff applies to a copy (tests/faults) |
 
 Open items, with their best figures and reasons, are in `signoff/pending`.
