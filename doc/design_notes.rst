@@ -657,8 +657,39 @@ String weights
      - ``signoff sim signoff/maris.toml hc --corner tt --samples 0``, 2026-12-21
 
 A sample keeps its seed at every corner and draws nearly the same unit
-mismatch there, so the three corners agree to within 0.001%. hc still simulates the schematic of rnet,
-because the top configuration has no layout entry for it yet.
+mismatch there, so the three corners agree to within 0.001%.
+
+Drawn core in the whole circuit
+-------------------------------
+
+The top configuration names the layouts of drivers and rnet, so hc and chip
+simulate their extracted netlists from the same run, with each rppd unit a
+separate instance that draws its own mismatch.
+
+KLU for hc and chip
+   Both benches set ``.option klu`` for the reason given under "Extracted
+   network slows the default solver". Without it a chip run at tt took
+   about 12 CPU minutes for its first 3 us (scratch), three times its pace
+   on the schematics. The option is set in those two decks only, because
+   the kit's start-up file warns that KLU does not serve every simulation.
+
+Folding the body nodes onto the units, tried and dropped
+   A script that split each capacitor on a body node between the two ends
+   of its unit removed the floating nodes and kept 341 of Magic's 375 fF.
+   It made hc slower without KLU (296 against 237 CPU s with KLU on the
+   unfolded netlist) and moved THD at tt from -62.13 to -60.90 dBc, because
+   the body's capacitance to the substrate, which the rppd model already
+   carries, then counts twice. Magic's netlist is used as it is.
+
+THD on the schematics and on the extracted core
+   hc with the bench of this commit (2026-12-21): -62.35, -66.21 and -58.87
+   dBc on the schematics at tt, ss_cold and ff_hot, and -62.13, -65.99 and
+   -58.60 dBc with the drivers and network extracted (the nominal decks
+   of the sim runs above). The layout costs 0.2 to 0.3 dB. At ff_hot the
+   extracted core misses the -60 dBc aimed at: HD2 -62.7, HD3 -64.2 and
+   HD11 -64.5 dBc, where harmonic 11 follows from the lowpass with bcs
+   passives (budget -60 dBc) and HD2 and HD3 from the regulator's output
+   impedance and the strings' delays at the fast corner.
 
 hc mismatch stalls
 ------------------
