@@ -688,8 +688,10 @@ THD on the schematics and on the extracted core
    of the sim runs above). The layout costs 0.2 to 0.3 dB. At ff_hot the
    extracted core misses the -60 dBc aimed at: HD2 -62.7, HD3 -64.2 and
    HD11 -64.5 dBc, where harmonic 11 follows from the lowpass with bcs
-   passives (budget -60 dBc) and HD2 and HD3 from the regulator's output
-   impedance and the strings' delays at the fast corner.
+   passives (budget -60 dBc). HD2 and HD3 were not split into their
+   sources by a run. The amplifier alone gives -70.8 dBc there, which
+   leaves the regulator's output impedance, the drivers' rise and fall
+   imbalance (17% at ff_hot) and the strings' delays as the candidates.
 
 hc mismatch stalls
 ------------------
