@@ -288,6 +288,18 @@ Whole-circuit run still twice its aim
    junction limiting in the transistor model, which would let trtol and
    reltol return to their defaults.
 
+   With the drawn core, the class-AB amplifier and the current-mirror level
+   shifter, the CI run of 2026-12-21 took 3,341, 3,438 and 3,165 CPU s at
+   tt, ss_cold and ff_hot (235,333, 245,643 and 218,096 timepoints), with
+   every core busy. The level shifter's latch, on which all three coarser
+   settings above had stalled, is gone, so xtrtol = 7 is worth a fourth
+   attempt. Over the first 12 us of chip at tt (ramp, ring start and the
+   first search windows) it ran through in 475 CPU s and 24,872 timepoints
+   against 790 s and 47,923 with trtol = 1 (scratch copies of the chip deck,
+   run side by side, 2026-12-21). A whole run at every corner, with THD
+   within 0.3 dB and frequency within 0.1% of the trtol = 1 runs, has not
+   been made yet.
+
 Trim search and co-simulation
 -----------------------------
 

@@ -47,95 +47,113 @@ are still settling counts a slow ring and can lock a code far too fast.
 
 ## Results
 
-All figures below are from the schematics (no block is drawn yet). The rows
-come from `bash .ci/run` in a fresh clone of commit 6a9fa4e with an empty HOME
-on 2026-12-21 (8 cores), which ended SIGNOFF OPEN after 69 minutes of wall
-time against the specification's 30-minute aim. The commits after it change
-only documents, comments, the pending list and a resource print in hc.
-Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, rppd and MIM wcs) and
-ff_hot (ff, 1.32 V, 85 C, rppd and MIM bcs).
+The drivers and the resistor network are drawn and extracted; every other
+block is simulated from its schematic. The rows come from `bash .ci/run` in a
+fresh clone of commit 5a4b3e3 with an empty HOME on 2026-12-21 (8 cores),
+which ended SIGNOFF OPEN after 59 minutes of wall time against the
+specification's 30-minute aim. The commits after it change only documents
+and the pending list. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
+-20 C, rppd and MIM wcs) and ff_hot (ff, 1.32 V, 85 C, rppd and MIM bcs).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| frequency | 4% or less | 0.47 | 0.24 | 0.06 | chip |
-| amplitude | 340 to 460 mVpp | 405.8 | 396.2 | 406.6 | chip |
-| main_tt, main (THD 2 to 13) | -50 dBc or better | -59.34 | -57.82 | -58.27 | chip |
-| supply_spur | -45 dBc or lower | -54.39 | -56.48 | -53.90 | chip |
-| power | 600 uW or less at tt | 248.7 | | | chip |
-| thd | -50 dBc or better, extracted | -59.57 | -57.67 | -58.48 | hc, schematic |
-| thd_mismatch, worst sample | -45 dBc or better | -58.83 (28 of 30 samples ran) | | | hc, 30 seeds |
-| amplifier_phase_margin | 55 deg or more | 68.7 | 75.2 | 63.0 | amp_loop |
+| frequency | 4% or less | 0.48 | 0.25 | 0.05 | chip |
+| amplitude | 340 to 460 mVpp | 401.7 | 390.8 | 404.0 | chip |
+| main_tt, main (THD 2 to 13) | -50 dBc or better | -63.17 | -67.10 | -59.45 | chip |
+| supply_spur | -45 dBc or lower | -55.28 | -56.71 | -54.72 | chip |
+| power | 600 uW or less at tt | 252.9 | | | chip |
+| thd | -50 dBc or better, extracted | -62.13 | -65.99 | -58.60 | hc |
+| thd_mismatch, worst of 30 samples | -45 dBc or better | -61.72 | | | hc, 30 seeds |
+| amplifier_phase_margin | 55 deg or more | 63.2 | 70.5 | 56.5 | amp_loop |
 | regulator_phase_margin, worst load | 45 deg or more | 72.1 | 73.0 | 72.2 | reg_loop |
 | reference_phase_margin | 45 deg or more | 59.7 | 66.9 | 51.7 | iref_loop |
 | startup (10 us ramp) | 10 us or less | 0.185 | 0.305 | 0.085 | startup |
+| amp_loop_gain, own row | 20 dB or more at 1 MHz | 24.9 | 20.6 | 28.7 | amp_loop |
 | startup_fast (2 us ramp), own row | 1.5 us or less | 0.84 | 1.17 | 0.62 | startup |
 | reset_after_settle, own row | 0 us or more | 2.15 | 1.82 | 2.38 | chip |
-| clk12_start, own row | 4 us or less | 1.92 | 2.23 | 1.58 | chip |
+| clk12_start, own row | 4 us or less | 1.72 | 2.23 | 1.58 | chip |
 | counter_legal, own row | 0 illegal states | 0 | 0 | 0 | chip |
+| drivers delay_match (drivers alone, extracted) | 100 ps or less | 27 | 28 | 25 | drivers |
+| rnet weights (network alone, extracted, 30 samples) | 0.45% or less | 0.412 | 0.412 | 0.412 | rnet |
 
 The chip bench also gave trim codes 16, 29 and 14 at tt, ss_cold and ff_hot,
-DONE 25.50 us after reset at every corner, Q1 no higher than 5.3 mV during
+DONE 25.50 us after reset at every corner, Q1 no higher than 4.9 mV during
 the search (the counter stays held), and a drift of OUT's period means across
-the window of 0.13, 0.09 and 0.13 mV and of VREG's of -0.013, -0.026 and
--0.003 mV, so OUT and VREG have settled 1.5 us after DONE. Two samples of
-thd_mismatch stopped with "timestep too small" (design notes), so that row
-stays on the pending list.
+the window of 0.13, 0.08 and 0.12 mV and of VREG's of -0.013, -0.026 and
+-0.003 mV, so OUT and VREG have settled 1.5 us after DONE.
+
+hc on the schematics and on the extracted core, nominal decks at each corner
+(`signoff sim signoff/maris.toml hc --corner C`, with and without
+`--schematic`, 2026-12-21, bench of commit 5a4b3e3):
+
+| THD, dBc | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| drivers and network from their schematics | -62.35 | -66.21 | -58.87 |
+| drivers and network extracted | -62.13 | -65.99 | -58.60 |
+
+The layout costs 0.2 to 0.3 dB. At ff_hot the extracted core stays short of
+the -60 dBc aimed at for layout margin (design notes, "Drawn core in the
+whole circuit").
 
 ![OUT and its harmonics, hc at tt](doc/hc_tt.png)
 
-OUT over the last 8 periods of the hc run at tt of 2026-12-20 (schematic)
-and its harmonics 2 to 13. HD2 from the filter amplifier and the regulated
-rail dominates; 11 and 13 are what the filter leaves of the staircase. The
-picture is made by `make plots` (python/maris/plots.py) from that run's
-waveform.
+OUT over the last 8 periods of the hc run at tt of 2026-12-20 (schematic,
+before the class-AB output stage) and its harmonics 2 to 13. The picture is
+made by `make plots` (python/maris/plots.py) from that run's waveform.
+
+| drivers | rnet |
+|---|---|
+| ![drivers layout](doc/drivers_layout.png) | ![rnet layout](doc/rnet_layout.png) |
+
+The drawn cells, made by `make plots` from `make layout`: the five drivers in
+one row (53.6 by 29.65 um) and the network of 95 units and 10 dummies in a
+common-centroid array (44.9 by 97.0 um).
 
 Budgets of the architecture. The ring figures come from `signoff sim
-signoff/maris.toml ring --corner C` on 2026-12-21 with the clock-generation
-circuit of this commit (no row reads the ring bench, so CI does not run it),
-the others from the CI run above.
+signoff/maris.toml ring --corner C` on 2026-12-21 with the level shifter of
+this commit (no row reads the ring bench, so CI does not run it), the
+amplifier figures from amp_loop in the CI run above.
 
 | figure | budget | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| output amplitude | 400 mVpp ± 15% | 406.7 | 397.4 | 407.5 | hc |
 | regulator abs(Z_out), 1 to 3 MHz | 150 Ohm or less | 108 | 127 | 92 | reg_loop |
 | regulator supply rejection, 2.5 MHz | 20 dB or more | 43.7 | 40.4 | 45.4 | reg_loop |
-| filter amplifier GBW | 30 MHz or more | 48.4 | 35.7 | 60.9 | amp_loop |
-| filter supply rejection, 1.5 to 3.5 MHz | 32 dB or more | 39.3 | 38.0 | 40.1 | amp_loop |
-| filter amplifier current | 150 uA or less | 94 | 66 | 136 | amp_loop |
-| step from 1 to 11 MHz | 43 dB or more | 48.9 | 53.7 | 43.65 | amp_loop |
-| ring at code 16 | 12 MHz at tt, 0.81 to 1.32 of tt | 12.07 | 9.99 | 12.52 | ring |
-| largest DAC step | 2.5% or less | 2.39 | 2.32 | 2.58 | ring |
-| CLK12 duty cycle | 50 ± 5% | 51.2 | 50.6 | 50.9 | ring |
+| filter amplifier GBW | 30 MHz or more | 64.5 | 50.1 | 77.4 | amp_loop |
+| filter supply rejection, 1.5 to 3.5 MHz | 32 dB or more | 40.6 | 37.3 | 46.8 | amp_loop |
+| filter amplifier current | 150 uA or less | 93 | 65 | 135 | amp_loop |
+| step from 1 to 11 MHz | 43 dB or more | 48.7 | 53.3 | 43.5 | amp_loop |
+| ring at code 16 | 12 MHz at tt, 0.81 to 1.32 of tt | 12.07 | 9.99 | 12.53 | ring |
+| largest DAC step | 2.5% or less | 2.38 | 2.31 | 2.57 | ring |
+| CLK12 duty cycle | 50 ± 5% | 50.5 | 50.0 | 50.2 | ring |
 
 The DAC step at ff_hot misses its budget and stands on the pending list.
 
 ## Run cost
 
 ngspice's own analysis time on one thread (CPU s), transient timepoints,
-rejected timepoints and Newton iterations of each run (`rusage all`). The
-machine ran up to eleven simulations on 8 cores during these runs, which
-inflates the CPU time against an idle machine (chip at tt took 3,197 s with
-fewer other runs beside it earlier the same day).
+rejected timepoints and Newton iterations of each run (`rusage all`), from
+the CI run above. All 8 cores were busy for most of that run, which inflates
+the CPU time against an idle machine.
 
-| bench | corner | CPU s | timepoints | rejected | iterations | run |
-|---|---|---|---|---|---|---|
-| chip | tt | 3904 | 235,219 | 70,835 | 755,656 | CI run above |
-| chip | ss_cold | 4102 | 247,840 | 78,315 | 799,705 | CI run above |
-| chip | ff_hot | 3577 | 216,067 | 63,553 | 699,486 | CI run above |
-| hc (12 us) | tt | 272 | 26,023 | 5,806 | 85,016 | signoff sim, 2026-12-21 |
-| hc (12 us) | ss_cold | 276 | 26,023 | 5,593 | 85,003 | signoff sim, 2026-12-21 |
-| hc (12 us) | ff_hot | 264 | 25,776 | 5,846 | 84,295 | signoff sim, 2026-12-21 |
-| ring | tt, ss_cold, ff_hot | 103, 97, 92 | 25,810, 25,095, 25,541 | 8,079, 8,390, 7,620 | 111,980, 105,449, 115,239 | signoff sim, 2026-12-21 |
-| startup | tt, ss_cold, ff_hot | 2, 1, 2 | 1,260, 1,281, 1,213 | 25, 27, 1 | 2,866, 2,936, 2,667 | CI run above |
-| amp_loop, reg_loop, iref_loop | every corner | 1 or less | AC only | | | CI run above |
+| bench | corner | CPU s | timepoints | rejected | iterations |
+|---|---|---|---|---|---|
+| chip | tt | 3341 | 235,333 | 71,410 | 759,981 |
+| chip | ss_cold | 3438 | 245,643 | 77,491 | 792,984 |
+| chip | ff_hot | 3165 | 218,096 | 65,268 | 707,479 |
+| hc (12 us) | tt | 332 | 26,921 | 4,356 | 79,108 |
+| hc (12 us) | ss_cold | 350 | 27,961 | 4,749 | 83,171 |
+| hc (12 us) | ff_hot | 357 | 27,373 | 4,737 | 80,206 |
+| hc (12 us) | tt, 30 mismatch samples | 9420 in all | 807,034 | 128,374 | 2,384,553 |
+| startup | tt, ss_cold, ff_hot | 2, 1, 2 | 1,260, 1,281, 1,213 | 25, 27, 1 | 2,866, 2,936, 2,667 |
+| amp_loop, reg_loop, iref_loop | every corner | 1 or less | AC only | | |
+| drivers, rnet (own configurations) | every corner | under 1 a run | | | |
 
-A chip run costs 60 to 68 CPU minutes a corner on this loaded machine against
-the 25 that the plan aimed at, and hc about 4.5 against 2 (design notes,
-"Whole-circuit run still twice its aim" and "hc not shortened yet"). On 8 cores CI took 69 minutes,
-set by the three chip runs side by side. On a 2-core machine signoff starts
-the chip corners first (their rows come first) and the CPU total of this run,
-280 minutes, would need about 140 minutes of wall time, more than the 120
-that CI allows. Both stand on the pending list.
+A chip run costs 53 to 57 CPU minutes a corner against the 25 that the plan
+aimed at, and hc about 5.5 against 2 (design notes, "Whole-circuit run still
+twice its aim"). On 8 cores CI took 59 minutes, set by the three chip runs
+side by side. The CPU total of this run, about 340 minutes, would need about
+170 minutes on a 2-core machine, more than the 120 that CI allows. Both stand
+on the pending list.
 
 ## Running it
 
@@ -154,7 +172,7 @@ Set up and run the main job, the whole circuit at the typical corner:
     make netlists
     make sim BENCH=chip CORNER=tt
 
-A chip run takes about 50 CPU minutes on one core (see the run cost below).
+A chip run takes about 55 CPU minutes on one core (see the run cost above).
 
 Run the tests (this is what CI runs, after installing what it uses):
 
