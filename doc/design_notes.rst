@@ -210,7 +210,9 @@ hc not shortened yet
    the loaded machine, and 4 of its 30 mismatch samples stopped with
    "timestep too small" (the first, sample 8, at 3.117 us) against 2 of 30
    for the 12 us bench (hc, 2026-12-21). hc therefore stays at 12 us until
-   the stalls are understood.
+   the stalls are understood. They now are (lost clock breakpoints, see "hc
+   mismatch stalls"), so the 8 us bench with the breakpoint marker is the
+   next attempt; it has not been run yet.
 
 Counter clock buffers shared
    Each flip-flop had its own clock buffer pair. One pair in johnson6 now
@@ -515,8 +517,8 @@ the architecture are 100 ps, 0.1% and 20%. The schematic gives the same
 27 ps at tt. After the wire loads left the schematic, hc at tt (schematic,
 no mismatch) gave -59.57 dBc and 406.71 mVpp, as before, in 197.5 CPU s
 (25,865 timepoints, 5,738 rejected, 84,581 iterations). signoff/maris.toml
-still simulates the drivers' schematic, so hc and chip do not see the
-extraction yet.
+now names the drivers' layout, so hc and chip simulate the extraction (see
+"Drawn core in the whole circuit").
 
 Bench edges
    The Q edges come from a scratch run of johnson6 into the drivers'
