@@ -696,10 +696,10 @@ Folding the body nodes onto the units, tried and dropped
    carries, then counts twice. Magic's netlist is used as it is.
 
 THD on the schematics and on the extracted core
-   hc with the bench of this commit (2026-12-21): -62.35, -66.21 and -58.87
-   dBc on the schematics at tt, ss_cold and ff_hot, and -62.13, -65.99 and
-   -58.60 dBc with the drivers and network extracted (the nominal decks
-   of the sim runs above). The layout costs 0.2 to 0.3 dB. At ff_hot the
+   hc with its breakpoint marker (2026-12-21): -62.35, -66.21 and -58.87
+   dBc on the schematics at tt, ss_cold and ff_hot (signoff sim
+   --schematic), and -62.13, -66.00 and -58.60 dBc with the drivers and
+   network extracted (the CI run of that day). The layout costs 0.2 to 0.3 dB. At ff_hot the
    extracted core misses the -60 dBc aimed at: HD2 -62.7, HD3 -64.2 and
    HD11 -64.5 dBc, where harmonic 11 follows from the lowpass with bcs
    passives (budget -60 dBc). HD2 and HD3 were not split into their

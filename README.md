@@ -62,7 +62,7 @@ and the pending list. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 | main_tt, main (THD 2 to 13) | -50 dBc or better | -63.17 | -67.10 | -59.45 | chip |
 | supply_spur | -45 dBc or lower | -55.28 | -56.71 | -54.72 | chip |
 | power | 600 uW or less at tt | 252.9 | | | chip |
-| thd | -50 dBc or better, extracted | -62.13 | -65.99 | -58.60 | hc |
+| thd | -50 dBc or better, extracted | -62.13 | -66.00 | -58.60 | hc |
 | thd_mismatch, worst of 30 samples | -45 dBc or better | -61.72 | | | hc, 30 seeds |
 | amplifier_phase_margin | 55 deg or more | 63.2 | 70.5 | 56.5 | amp_loop |
 | regulator_phase_margin, worst load | 45 deg or more | 72.1 | 73.0 | 72.2 | reg_loop |
@@ -89,7 +89,7 @@ hc on the schematics and on the extracted core, nominal decks at each corner
 | THD, dBc | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | drivers and network from their schematics | -62.35 | -66.21 | -58.87 |
-| drivers and network extracted | -62.13 | -65.99 | -58.60 |
+| drivers and network extracted | -62.13 | -66.00 | -58.60 |
 
 The layout costs 0.2 to 0.3 dB. At ff_hot the extracted core stays short of
 the -60 dBc aimed at for layout margin (design notes, "Drawn core in the
