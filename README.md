@@ -109,10 +109,11 @@ The drawn cells, made by `make plots` from `make layout`: the five drivers in
 one row (53.6 by 29.65 um) and the network of 95 units and 10 dummies in a
 common-centroid array (44.9 by 97.0 um).
 
-Budgets of the architecture. The ring figures come from `signoff sim
-signoff/maris.toml ring --corner C` on 2026-12-21 with the level shifter of
-this commit (no row reads the ring bench, so CI does not run it), the
-amplifier figures from amp_loop in the CI run above.
+Budgets of the architecture, from `signoff sim signoff/maris.toml BENCH
+--corner C` on 2026-12-21: the ring with the level shifter of this commit
+(no row reads the ring bench, so CI does not run it), amp_loop with the
+class-AB amplifier, and reg_loop with the regulator, which has not changed
+since the CI run of commit 6a9fa4e that these figures come from.
 
 | figure | budget | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
