@@ -2,9 +2,10 @@ hc: counter, drivers, network and filter from a 12 MHz bench clock
 .include spice/johnson6.spice
 .include spice/lpf.spice
 
-* The thd row asks for the extracted drivers and network. Until both are drawn
-* this bench runs their schematics; once drawn it must take the extracted
-* netlists of the same run, with unit mismatch kept, and fail without them.
+* The thd row asks for the extracted drivers and network. signoff/maris.toml
+* names both layouts, so this bench takes their extracted netlists of the same
+* run, one instance per unit so that mismatch draws apart, and a missing
+* layout fails the run.
 
 * supply and reference, ramped from zero
 VSUP vsup 0 pwl(0 0 1u {vdd})
