@@ -51,8 +51,10 @@ The drivers and the resistor network are drawn and extracted; every other
 block is simulated from its schematic. The rows come from `bash .ci/run` in a
 fresh clone of commit 5a4b3e3 with an empty HOME on 2026-12-21 (8 cores),
 which ended SIGNOFF OPEN after 59 minutes of wall time against the
-specification's 30-minute aim. The commits after it change only documents
-and the pending list. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
+specification's 30-minute aim. The commits after it change documents, the
+pending list's wording and a comment in hc, and move the corners of the two
+drawn cells' configurations into one shared file, after which both
+configurations were run again with the same figures and SIGNOFF PASS. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 -20 C, rppd and MIM wcs) and ff_hot (ff, 1.32 V, 85 C, rppd and MIM bcs).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
