@@ -59,3 +59,28 @@ build/logic/trim_search.vvp: rtl/trim_search.sv benches/trim_search_cosim.sv
 	iverilog -g2012 -s trim_search_cosim -o $@ $^
 
 netlists: build/logic/trim_search.vvp
+
+# trim search: Verilator bench against the reference model, then the Icarus reset test
+LOGIC_BENCH := tests/logic/bench.cpp tests/logic/reference.h tests/logic/ring.h
+
+.PHONY: logic flow
+
+logic: build/logic/verilator/bench build/logic/reset_test.vvp
+	@build/logic/verilator/bench
+	@vvp -n build/logic/reset_test.vvp
+
+# The state register has three unused encodings, which Verilator reports as an incomplete case.
+build/logic/verilator/bench: rtl/trim_search.sv $(LOGIC_BENCH)
+	@mkdir -p build/logic
+	@verilator --cc --exe --build -j 2 -Wno-CASEINCOMPLETE --top-module trim_search \
+	  -Mdir build/logic/verilator -CFLAGS "-O1 -std=c++17 -I$(CURDIR)/tests/logic" -o bench \
+	  rtl/trim_search.sv tests/logic/bench.cpp >build/logic/verilator.log 2>&1 \
+	  || { tail -30 build/logic/verilator.log; exit 1; }
+
+build/logic/reset_test.vvp: rtl/trim_search.sv tests/logic/reset_test.sv
+	@mkdir -p build/logic
+	@iverilog -g2012 -s reset_test -o $@ $^
+
+# trim search through the kit's stock OpenROAD flow, slow and fast corners
+flow:
+	@bash flow/run.sh
