@@ -33,15 +33,23 @@ module trim_search (
     logic       stepped_up;
     logic [7:0] known_count;
     logic       hold;
+    logic       clear;
 
     assign count_rn = rst_n && !hold;
+
+    // The edge counters are cleared between windows from the CLK4M side, because
+    // a ring that stops makes no edge that could clear them, and the search would
+    // then decide on the previous window's count. Clear is released a cycle
+    // before the window opens, while every counter register holds its reset value.
+    logic counter_rst_n;
+    assign counter_rst_n = rst_n && !clear;
 
     // edge counters, one synchroniser each
     logic [2:0] sync_rise, sync_fall;
     logic [6:0] count_rise, count_fall;
 
-    always_ff @(posedge clk12 or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk12 or negedge counter_rst_n) begin
+        if (!counter_rst_n) begin
             sync_rise  <= '0;
             count_rise <= '0;
         end else begin
@@ -51,8 +59,8 @@ module trim_search (
         end
     end
 
-    always_ff @(negedge clk12 or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk12 or negedge counter_rst_n) begin
+        if (!counter_rst_n) begin
             sync_fall  <= '0;
             count_fall <= '0;
         end else begin
@@ -80,6 +88,7 @@ module trim_search (
             trim        <= 5'b10000;
             done        <= 1'b0;
             hold        <= 1'b0;
+            clear       <= 1'b0;
             upper_known <= 1'b0;
             stepped_up  <= 1'b0;
             known_count <= '0;
@@ -106,6 +115,7 @@ module trim_search (
                     if (cycles == DRAIN_CYCLES - 1) begin
                         cycles <= '0;
                         step   <= step + 3'd1;
+                        clear  <= 1'b1;
                         if (step == 3'd5) state <= FINISHED;
                         else state <= SETTLE;
                         if (step < 3'd4) begin
@@ -127,12 +137,14 @@ module trim_search (
                         end
                     end
 
-                SETTLE:
+                SETTLE: begin
+                    clear <= 1'b0;
                     if (cycles == SETTLE_CYCLES - 1) begin
                         state  <= COUNT;
                         cycles <= '0;
                         window <= 1'b1;
                     end
+                end
 
                 FINISHED:
                     cycles <= '0;
