@@ -1,0 +1,7 @@
+# timing repair once the clock tree exists
+set ::clock_tree_built 1
+source $::env(MARIS_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
