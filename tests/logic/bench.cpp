@@ -173,6 +173,7 @@ bool run(const Case& c) {
     Ticks dut_done_at = NEVER;
     std::vector<Mismatch> mismatches;
     long mismatch_events = 0;
+    std::vector<int> steps;  // codes that the logic puts out after the last release
     std::vector<std::string> problems;
 
     for (;;) {
@@ -191,6 +192,7 @@ bool run(const Case& c) {
                 reference.release_reset();
                 last_release = now;
                 dut_done_at = NEVER;
+                steps = {dut->trim};
             } else {
                 reference.assert_reset();
             }
@@ -214,6 +216,7 @@ bool run(const Case& c) {
         }
 
         if (dut->done && dut_done_at == NEVER) dut_done_at = now;
+        if (!steps.empty() && dut->trim != steps.back()) steps.push_back(dut->trim);
         if (dut->trim != reference.code() || dut->done != reference.done() ||
             dut->count_rn != reference.count_rn()) {
             ++mismatch_events;
@@ -244,7 +247,9 @@ bool run(const Case& c) {
     std::printf("    ring %.3f MHz at code 16", ring_frequency(c.f_tt, 16) / 1e6);
     if (c.ring_stop != NEVER) std::printf(", stops at %.3f us", in_microseconds(c.ring_stop));
     std::printf(", windows (code/count) %s\n", describe(windows).c_str());
-    std::printf("    logic: TRIM %d, DONE %d", dut->trim, dut->done);
+    std::string stepped;
+    for (int code : steps) stepped += " " + std::to_string(code);
+    std::printf("    logic: codes%s, TRIM %d, DONE %d", stepped.c_str(), dut->trim, dut->done);
     if (dut_done_at != NEVER) std::printf(" (rose %.3f us after release)", in_microseconds(dut_done_at - last_release));
     std::printf(", COUNT_RN %d; reference: TRIM %d, DONE %d, COUNT_RN %d\n", dut->count_rn, reference.code(),
                 reference.done(), reference.count_rn());
