@@ -40,7 +40,8 @@ module trim_search (
     // The edge counters are cleared between windows from the CLK4M side, because
     // a ring that stops makes no edge that could clear them, and the search would
     // then decide on the previous window's count. Clear is released a cycle
-    // before the window opens, while every counter register holds its reset value.
+    // before the window opens, while every counter register holds its reset value,
+    // and stays asserted after DONE, which stops the counters.
     logic counter_rst_n;
     assign counter_rst_n = rst_n && !clear;
 
