@@ -4,72 +4,90 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -200 -380 0 0 {name=p2 lab=VREG}
-C {iopin.sym} -200 -360 0 0 {name=p3 lab=VSS}
-C {ipin.sym} -200 -340 0 0 {name=p4 lab=IN}
-C {opin.sym} -200 -320 0 0 {name=p5 lab=OUT}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {input inverter on VREG makes the complement of OSC} 40 35 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VREG}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IN}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=INB}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VREG}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MNI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half the PMOS width} 40 185 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 120 0 0 {name=l5 lab=INB}
-C {lab_pin.sym} -20 150 0 0 {name=l6 lab=IN}
-C {lab_pin.sym} 20 180 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 20 150 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pulls XB low while the mirror is off; wide, so the fall matches the mirror's rise} 340 185 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 120 0 0 {name=l9 lab=XB}
-C {lab_pin.sym} 280 150 0 0 {name=l10 lab=IN}
-C {lab_pin.sym} 320 180 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 320 150 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MNA l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror input, long and narrow so the static current stays a few uA} 640 185 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 120 0 0 {name=l13 lab=D}
-C {lab_pin.sym} 580 150 0 0 {name=l14 lab=INB}
-C {lab_pin.sym} 620 180 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 620 150 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPB l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l17 lab=VDD}
-C {lab_pin.sym} 280 0 0 0 {name=l18 lab=D}
-C {lab_pin.sym} 320 30 0 0 {name=l19 lab=XB}
-C {lab_pin.sym} 320 0 0 0 {name=l20 lab=VDD}
-T {mirror output, twice the diode, pulls XB high while IN is low. No latch here: a regenerative pair that flips slowly during the ramp made Newton iterates diverge} 360 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPA l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l21 lab=VDD}
-C {lab_pin.sym} 580 0 0 0 {name=l22 lab=D}
-C {lab_pin.sym} 620 30 0 0 {name=l23 lab=D}
-C {lab_pin.sym} 620 0 0 0 {name=l24 lab=VDD}
-T {mirror diode} 640 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPO1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {restoring buffer on VDD} 940 35 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 -30 0 0 {name=l25 lab=VDD}
-C {lab_pin.sym} 880 0 0 0 {name=l26 lab=XB}
-C {lab_pin.sym} 920 30 0 0 {name=l27 lab=Y}
-C {lab_pin.sym} 920 0 0 0 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=MNO1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half the PMOS width for a centred trip} 940 185 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 120 0 0 {name=l29 lab=Y}
-C {lab_pin.sym} 880 150 0 0 {name=l30 lab=XB}
-C {lab_pin.sym} 920 180 0 0 {name=l31 lab=VSS}
-C {lab_pin.sym} 920 150 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPO2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {drives CLK12 into the counter and the logic} 1240 35 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -30 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=Y}
-C {lab_pin.sym} 1220 30 0 0 {name=l35 lab=OUT}
-C {lab_pin.sym} 1220 0 0 0 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 150 0 0 {name=MNO2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half the PMOS width, equal rise and fall} 1240 185 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 120 0 0 {name=l37 lab=OUT}
-C {lab_pin.sym} 1180 150 0 0 {name=l38 lab=Y}
-C {lab_pin.sym} 1220 180 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 1220 150 0 0 {name=l40 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 100 0 0 {name=CW model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1500 70 0 0 {name=l41 lab=OUT}
-C {lab_pin.sym} 1500 130 0 0 {name=l42 lab=VSS}
-T {CLK12 wire to the counter} 1560 80 0 0 0.2 0.2 {}
+C {iopin.sym} -200 -260 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -200 -200 0 0 {name=p2 lab=VREG}
+C {iopin.sym} -200 240 0 0 {name=p3 lab=VSS}
+C {ipin.sym} -200 0 0 0 {name=p4 lab=IN}
+C {opin.sym} 1600 0 0 0 {name=p5 lab=OUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MPI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input inverter on VREG makes
+the complement of IN} 40 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MNI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half the PMOS width} 40 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=MNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pulls XB low while the mirror is off;
+wide, so the fall matches the mirror's rise} 640 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 60 0 0 {name=MNA l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror input, long and narrow
+so the static current stays a few uA} 300 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=MPB l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror output, twice the diode, pulls XB high
+while IN is low. No latch here: a regenerative
+pair that flips slowly during the ramp made
+Newton iterates diverge} 640 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 1 {name=MPA l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror diode} 300 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -60 0 0 {name=MPO1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {restoring buffer on VDD} 940 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 60 0 0 {name=MNO1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half the PMOS width for a centred trip} 940 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -60 0 0 {name=MPO2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives CLK12 into the counter and the logic} 1240 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 60 0 0 {name=MNO2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half the PMOS width, equal rise and fall} 1240 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 80 0 0 {name=CW model=cparasitic C=20f spiceprefix=X}
+T {CLK12 wire to the counter} 1520 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 60 0 0 {name=l1 lab=IN}
+N -200 -260 1220 -260 {lab=VDD}
+N -200 -200 20 -200 {lab=VREG}
+N -200 240 1500 240 {lab=VSS}
+N 20 -60 20 -90 {}
+N 20 -90 20 -200 {}
+N 20 60 20 90 {}
+N 20 90 20 240 {}
+N 20 -30 20 0 {}
+N 20 0 20 30 {}
+N -20 -60 -20 0 {}
+N -20 0 -20 60 {}
+N -200 0 -20 0 {}
+N 20 0 200 0 {}
+N 200 0 200 60 {}
+N 200 60 240 60 {}
+N 280 -60 280 -90 {}
+N 280 -90 280 -260 {}
+N 280 60 280 90 {}
+N 280 90 280 240 {}
+N 280 -30 280 0 {}
+N 280 0 280 30 {}
+N 320 -60 580 -60 {}
+N 340 -60 340 0 {}
+N 340 0 280 0 {}
+N 620 -60 620 -90 {}
+N 620 -90 620 -260 {}
+N 620 60 620 90 {}
+N 620 90 620 240 {}
+N 620 -30 620 0 {}
+N 620 0 620 30 {}
+N 540 60 580 60 {}
+N 620 0 880 0 {}
+N 880 -60 880 0 {}
+N 880 0 880 60 {}
+N 920 -60 920 -90 {}
+N 920 -90 920 -260 {}
+N 920 60 920 90 {}
+N 920 90 920 240 {}
+N 920 -30 920 0 {}
+N 920 0 920 30 {}
+N 920 0 1180 0 {}
+N 1180 -60 1180 0 {}
+N 1180 0 1180 60 {}
+N 1220 -60 1220 -90 {}
+N 1220 -90 1220 -260 {}
+N 1220 60 1220 90 {}
+N 1220 90 1220 240 {}
+N 1220 -30 1220 0 {}
+N 1220 0 1220 30 {}
+N 1220 0 1500 0 {}
+N 1500 0 1600 0 {}
+N 1500 0 1500 50 {}
+N 1500 110 1500 240 {}
