@@ -4,143 +4,254 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -580 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -560 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -540 0 0 {name=p3 lab=D}
-C {ipin.sym} -400 -520 0 0 {name=p4 lab=CKB}
-C {ipin.sym} -400 -500 0 0 {name=p5 lab=CKI}
-C {ipin.sym} -400 -480 0 0 {name=p6 lab=RN}
-C {opin.sym} -400 -460 0 0 {name=p7 lab=Q}
-C {opin.sym} -400 -440 0 0 {name=p8 lab=QB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPT1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 30 0 0 {name=l24 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 380 0 0 0 {name=l25 sig_type=std_logic lab=CKI}
-C {lab_pin.sym} 420 -30 0 0 {name=l26 sig_type=std_logic lab=D}
-C {lab_pin.sym} 420 0 0 0 {name=l27 sig_type=std_logic lab=VDD}
-T {master input, open while CK low} 440 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MNT1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 170 0 0 {name=l28 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 380 200 0 0 {name=l29 sig_type=std_logic lab=CKB}
-C {lab_pin.sym} 420 230 0 0 {name=l30 sig_type=std_logic lab=D}
-C {lab_pin.sym} 420 200 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {NMOS half of the gate, passes the low level} 440 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPAM l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 30 0 0 {name=l32 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 580 0 0 0 {name=l33 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 620 -30 0 0 {name=l34 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 0 0 0 {name=l35 sig_type=std_logic lab=VDD}
-T {master forward, reset forces m2 high} 640 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MPBM l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 430 0 0 {name=l36 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 580 400 0 0 {name=l37 sig_type=std_logic lab=RN}
-C {lab_pin.sym} 620 370 0 0 {name=l38 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 400 0 0 {name=l39 sig_type=std_logic lab=VDD}
-T {reset pull-up, same as the data PMOS} 640 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MNAM l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 170 0 0 {name=l40 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 580 200 0 0 {name=l41 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 620 230 0 0 {name=l42 sig_type=std_logic lab=nM}
-C {lab_pin.sym} 620 200 0 0 {name=l43 sig_type=std_logic lab=VSS}
-T {stacked, twice the inverter width} 640 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MNBM l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 0 {name=l44 sig_type=std_logic lab=nM}
-C {lab_pin.sym} 580 600 0 0 {name=l45 sig_type=std_logic lab=RN}
-C {lab_pin.sym} 620 630 0 0 {name=l46 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 600 0 0 {name=l47 sig_type=std_logic lab=VSS}
-T {reset side of the stack, same width} 640 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPMF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 30 0 0 {name=l48 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 780 0 0 0 {name=l49 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 820 -30 0 0 {name=l50 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 0 0 0 {name=l51 sig_type=std_logic lab=VDD}
-T {weak keeper} 840 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MNMF l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 170 0 0 {name=l52 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 780 200 0 0 {name=l53 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 820 230 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 200 0 0 {name=l55 sig_type=std_logic lab=VSS}
-T {minimum width, the input gate overrides it} 840 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MPT2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 30 0 0 {name=l56 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 980 0 0 0 {name=l57 sig_type=std_logic lab=CKB}
-C {lab_pin.sym} 1020 -30 0 0 {name=l58 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 1020 0 0 0 {name=l59 sig_type=std_logic lab=VDD}
-T {master keeper, closed while CK high} 1040 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MNT2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 0 {name=l60 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 980 200 0 0 {name=l61 sig_type=std_logic lab=CKI}
-C {lab_pin.sym} 1020 230 0 0 {name=l62 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 1020 200 0 0 {name=l63 sig_type=std_logic lab=VSS}
-T {NMOS half of the gate, passes the low level} 1040 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPT3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 0 {name=l64 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1180 0 0 0 {name=l65 sig_type=std_logic lab=CKB}
-C {lab_pin.sym} 1220 -30 0 0 {name=l66 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 1220 0 0 0 {name=l67 sig_type=std_logic lab=VDD}
-T {slave input, open while CK high} 1240 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MNT3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 0 {name=l68 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1180 200 0 0 {name=l69 sig_type=std_logic lab=CKI}
-C {lab_pin.sym} 1220 230 0 0 {name=l70 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 1220 200 0 0 {name=l71 sig_type=std_logic lab=VSS}
-T {NMOS half of the gate, passes the low level} 1240 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPQ l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 30 0 0 {name=l72 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1380 0 0 0 {name=l73 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1420 -30 0 0 {name=l74 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 0 0 0 {name=l75 sig_type=std_logic lab=VDD}
-T {Q driver, P/N set for equal rise and fall into the driver buffer} 1440 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MNQ l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 170 0 0 {name=l76 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1380 200 0 0 {name=l77 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1420 230 0 0 {name=l78 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1420 200 0 0 {name=l79 sig_type=std_logic lab=VSS}
-T {Q pull-down, fall matched to the rise} 1440 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPAS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 0 {name=l80 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1580 0 0 0 {name=l81 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1620 -30 0 0 {name=l82 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1620 0 0 0 {name=l83 sig_type=std_logic lab=VDD}
-T {slave keeper, reset forces s1 high so Q is low} 1640 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MPBS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 430 0 0 {name=l84 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1580 400 0 0 {name=l85 sig_type=std_logic lab=RN}
-C {lab_pin.sym} 1620 370 0 0 {name=l86 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1620 400 0 0 {name=l87 sig_type=std_logic lab=VDD}
-T {reset pull-up, same as the data PMOS} 1640 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MNAS l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 170 0 0 {name=l88 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1580 200 0 0 {name=l89 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1620 230 0 0 {name=l90 sig_type=std_logic lab=nS}
-C {lab_pin.sym} 1620 200 0 0 {name=l91 sig_type=std_logic lab=VSS}
-T {stacked, twice the inverter width} 1640 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MNBS l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 570 0 0 {name=l92 sig_type=std_logic lab=nS}
-C {lab_pin.sym} 1580 600 0 0 {name=l93 sig_type=std_logic lab=RN}
-C {lab_pin.sym} 1620 630 0 0 {name=l94 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 600 0 0 {name=l95 sig_type=std_logic lab=VSS}
-T {reset side of the stack, same width} 1640 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPT4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 30 0 0 {name=l96 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1780 0 0 0 {name=l97 sig_type=std_logic lab=CKI}
-C {lab_pin.sym} 1820 -30 0 0 {name=l98 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1820 0 0 0 {name=l99 sig_type=std_logic lab=VDD}
-T {slave keeper, closed while CK low} 1840 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MNT4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 170 0 0 {name=l100 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1780 200 0 0 {name=l101 sig_type=std_logic lab=CKB}
-C {lab_pin.sym} 1820 230 0 0 {name=l102 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1820 200 0 0 {name=l103 sig_type=std_logic lab=VSS}
-T {NMOS half of the gate, passes the low level} 1840 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MPQB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 30 0 0 {name=l104 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 1980 0 0 0 {name=l105 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2020 -30 0 0 {name=l106 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2020 0 0 0 {name=l107 sig_type=std_logic lab=VDD}
-T {QB, one small load on every Q alike} 2040 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MNQB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 170 0 0 {name=l108 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 1980 200 0 0 {name=l109 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2020 230 0 0 {name=l110 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2020 200 0 0 {name=l111 sig_type=std_logic lab=VSS}
-T {half the PMOS width} 2040 190 0 0 0.2 0.2 {}
+C {iopin.sym} -200 -300 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -200 300 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -200 0 0 0 {name=p3 lab=D}
+C {ipin.sym} -200 400 0 0 {name=p4 lab=CKB}
+C {ipin.sym} -200 440 0 0 {name=p5 lab=CKI}
+C {ipin.sym} -200 480 0 0 {name=p6 lab=RN}
+C {opin.sym} 1020 -60 0 0 {name=p7 lab=Q}
+C {opin.sym} 1280 0 0 0 {name=p8 lab=QB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 3 0 {name=MPT1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {master input,
+open while CK low} 60 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 1 0 {name=MNT1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS half of the gate,
+passes the low level} 60 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -150 0 0 {name=MPAM l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {master forward, reset
+forces m2 high} 260 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -150 0 0 {name=MPBM l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset pull-up, same
+as the data PMOS} 480 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 60 0 0 {name=MNAM l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked, twice the
+inverter width} 330 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 160 0 0 {name=MNBM l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset side of the
+stack, same width} 330 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -150 0 0 {name=MPMF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak keeper} 1520 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 60 0 0 {name=MNMF l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum width, the
+input gate overrides it} 1520 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -60 3 0 {name=MPT2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {master keeper,
+closed while CK high} 1820 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 60 1 0 {name=MNT2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS half of the gate,
+passes the low level} 1820 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -60 3 0 {name=MPT3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {slave input,
+open while CK high} 760 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 60 1 0 {name=MNT3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS half of the gate,
+passes the low level} 760 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -150 0 0 {name=MPQ l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Q driver, P/N set for equal rise
+and fall into the driver buffer} 940 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 60 0 0 {name=MNQ l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Q pull-down, fall
+matched to the rise} 940 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -150 0 0 {name=MPAS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {slave keeper, reset forces
+s1 high so Q is low} 2120 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -150 0 0 {name=MPBS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset pull-up, same
+as the data PMOS} 2340 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 60 0 0 {name=MNAS l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked, twice the
+inverter width} 2190 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 160 0 0 {name=MNBS l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset side of the
+stack, same width} 2190 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2580 -60 3 0 {name=MPT4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {slave keeper,
+closed while CK low} 2640 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2580 60 1 0 {name=MNT4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS half of the gate,
+passes the low level} 2640 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -150 0 0 {name=MPQB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {QB, one small load
+on every Q alike} 1200 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 60 0 0 {name=MNQB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half the PMOS width} 1200 120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -20 0 0 {name=l1 lab=CKI}
+C {lab_pin.sym} 0 20 0 1 {name=l2 lab=CKB}
+C {lab_pin.sym} 700 -20 0 0 {name=l3 lab=CKB}
+C {lab_pin.sym} 700 20 0 1 {name=l4 lab=CKI}
+C {lab_pin.sym} 1760 -20 0 0 {name=l5 lab=CKB}
+C {lab_pin.sym} 1760 20 0 1 {name=l6 lab=CKI}
+C {lab_pin.sym} 2580 -20 0 0 {name=l7 lab=CKI}
+C {lab_pin.sym} 2580 20 0 1 {name=l8 lab=CKB}
+C {lab_pin.sym} 160 160 0 0 {name=l9 lab=RN}
+C {lab_pin.sym} 380 -150 0 0 {name=l10 lab=RN}
+C {lab_pin.sym} 1420 0 0 0 {name=l11 lab=m2}
+C {lab_pin.sym} 1860 0 0 1 {name=l12 lab=m1}
+C {lab_pin.sym} 2020 0 0 0 {name=l13 lab=Q}
+C {lab_pin.sym} 2020 160 0 0 {name=l14 lab=RN}
+C {lab_pin.sym} 2240 -150 0 0 {name=l15 lab=RN}
+C {lab_pin.sym} 2680 0 0 1 {name=l16 lab=s1}
+C {lab_pin.sym} 200 0 0 0 {name=l17 lab=m1}
+C {lab_pin.sym} 540 -60 0 0 {name=l18 lab=m2}
+C {lab_pin.sym} 880 0 0 0 {name=l19 lab=s1}
+N -200 -300 2510 -300 {lab=VDD}
+N -200 300 2510 300 {lab=VSS}
+N -200 0 -50 0 {}
+N -30 -80 -30 -60 {}
+N -30 -60 -50 -60 {}
+N -50 -60 -50 0 {}
+N -50 0 -50 60 {}
+N -50 60 -30 60 {}
+N -30 60 -30 80 {}
+N 30 -80 30 -60 {}
+N 30 -60 50 -60 {}
+N 50 -60 50 0 {}
+N 50 0 50 60 {}
+N 50 60 30 60 {}
+N 30 60 30 80 {}
+N 0 -40 0 -20 {}
+N 0 40 0 20 {}
+N 0 -80 0 -85 {}
+N 0 -85 -70 -85 {}
+N -70 -85 -70 -300 {}
+N 0 80 0 85 {}
+N 0 85 -70 85 {}
+N -70 85 -70 300 {}
+N 50 0 200 0 {}
+N 200 -150 200 0 {}
+N 200 0 200 60 {}
+N 240 -150 240 -180 {}
+N 240 -180 240 -300 {}
+N 460 -150 460 -180 {}
+N 460 -180 460 -300 {}
+N 240 -120 240 -60 {}
+N 240 -60 240 30 {}
+N 460 -120 460 -60 {}
+N 240 -60 460 -60 {}
+N 460 -60 540 -60 {}
+N 540 -60 540 0 {}
+N 540 0 650 0 {}
+N 240 90 240 130 {}
+N 240 60 250 60 {}
+N 250 60 250 160 {}
+N 240 160 250 160 {}
+N 250 160 250 300 {}
+N 240 190 240 300 {}
+N 160 160 200 160 {}
+N 380 -150 420 -150 {}
+N 670 -80 670 -60 {}
+N 670 -60 650 -60 {}
+N 650 -60 650 0 {}
+N 650 0 650 60 {}
+N 650 60 670 60 {}
+N 670 60 670 80 {}
+N 730 -80 730 -60 {}
+N 730 -60 750 -60 {}
+N 750 -60 750 0 {}
+N 750 0 750 60 {}
+N 750 60 730 60 {}
+N 730 60 730 80 {}
+N 700 -40 700 -20 {}
+N 700 40 700 20 {}
+N 700 -80 700 -85 {}
+N 700 -85 630 -85 {}
+N 630 -85 630 -300 {}
+N 700 80 700 85 {}
+N 700 85 630 85 {}
+N 630 85 630 300 {}
+N 750 0 880 0 {}
+N 880 -150 880 0 {}
+N 880 0 880 60 {}
+N 920 -150 920 -180 {}
+N 920 -180 920 -300 {}
+N 920 60 920 90 {}
+N 920 90 920 300 {}
+N 920 -120 920 0 {}
+N 920 0 920 30 {}
+N 920 0 1020 0 {}
+N 1020 0 1140 0 {}
+N 1020 0 1020 -60 {}
+N 1140 -150 1140 0 {}
+N 1140 0 1140 60 {}
+N 1180 -150 1180 -180 {}
+N 1180 -180 1180 -300 {}
+N 1180 60 1180 90 {}
+N 1180 90 1180 300 {}
+N 1180 -120 1180 0 {}
+N 1180 0 1180 30 {}
+N 1180 0 1280 0 {}
+N 1420 0 1460 0 {}
+N 1460 -150 1460 0 {}
+N 1460 0 1460 60 {}
+N 1500 -150 1500 -180 {}
+N 1500 -180 1500 -300 {}
+N 1500 60 1500 90 {}
+N 1500 90 1500 300 {}
+N 1500 -120 1500 0 {}
+N 1500 0 1500 30 {}
+N 1500 0 1710 0 {}
+N 1730 -80 1730 -60 {}
+N 1730 -60 1710 -60 {}
+N 1710 -60 1710 0 {}
+N 1710 0 1710 60 {}
+N 1710 60 1730 60 {}
+N 1730 60 1730 80 {}
+N 1790 -80 1790 -60 {}
+N 1790 -60 1810 -60 {}
+N 1810 -60 1810 0 {}
+N 1810 0 1810 60 {}
+N 1810 60 1790 60 {}
+N 1790 60 1790 80 {}
+N 1760 -40 1760 -20 {}
+N 1760 40 1760 20 {}
+N 1760 -80 1760 -85 {}
+N 1760 -85 1690 -85 {}
+N 1690 -85 1690 -300 {}
+N 1760 80 1760 85 {}
+N 1760 85 1690 85 {}
+N 1690 85 1690 300 {}
+N 1810 0 1860 0 {}
+N 2020 0 2060 0 {}
+N 2060 -150 2060 0 {}
+N 2060 0 2060 60 {}
+N 2100 -150 2100 -180 {}
+N 2100 -180 2100 -300 {}
+N 2320 -150 2320 -180 {}
+N 2320 -180 2320 -300 {}
+N 2100 -120 2100 -60 {}
+N 2100 -60 2100 30 {}
+N 2320 -120 2320 -60 {}
+N 2100 -60 2320 -60 {}
+N 2320 -60 2480 -60 {}
+N 2480 -60 2480 0 {}
+N 2480 0 2530 0 {}
+N 2100 90 2100 130 {}
+N 2100 60 2110 60 {}
+N 2110 60 2110 160 {}
+N 2100 160 2110 160 {}
+N 2110 160 2110 300 {}
+N 2100 190 2100 300 {}
+N 2020 160 2060 160 {}
+N 2240 -150 2280 -150 {}
+N 2550 -80 2550 -60 {}
+N 2550 -60 2530 -60 {}
+N 2530 -60 2530 0 {}
+N 2530 0 2530 60 {}
+N 2530 60 2550 60 {}
+N 2550 60 2550 80 {}
+N 2610 -80 2610 -60 {}
+N 2610 -60 2630 -60 {}
+N 2630 -60 2630 0 {}
+N 2630 0 2630 60 {}
+N 2630 60 2610 60 {}
+N 2610 60 2610 80 {}
+N 2580 -40 2580 -20 {}
+N 2580 40 2580 20 {}
+N 2580 -80 2580 -85 {}
+N 2580 -85 2510 -85 {}
+N 2510 -85 2510 -300 {}
+N 2580 80 2580 85 {}
+N 2580 85 2510 85 {}
+N 2510 85 2510 300 {}
+N 2630 0 2680 0 {}
