@@ -4,195 +4,311 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -400 0 0 {name=p1 lab=VREG}
-C {iopin.sym} -200 -380 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -200 -360 0 0 {name=p3 lab=IDAC}
-C {ipin.sym} -200 -340 0 0 {name=p4 lab=EN}
-C {opin.sym} -200 -320 0 0 {name=p5 lab=OSC}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MDIODE l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IDAC}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IDAC}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {IDAC diode, mirrored 1:1 into every stage. L of 4u keeps the copies within a few percent over corners.} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MPBIAS l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {copies IDAC into the PMOS bias branch, same 4u/4u as the diode} 340 35 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=PBIAS}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=IDAC}
-C {lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPDIODE l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PMOS starve diode, twice the NMOS width for the same current} 640 35 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=VREG}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=PBIAS}
-C {lab_pin.sym} 620 30 0 0 {name=l11 lab=PBIAS}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VREG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MPS1 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PMOS starve source, 1:1 copy of the PMOS diode} 40 335 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 270 0 0 {name=l13 lab=VREG}
-C {lab_pin.sym} -20 300 0 0 {name=l14 lab=PBIAS}
-C {lab_pin.sym} 20 330 0 0 {name=l15 lab=PS1}
-C {lab_pin.sym} 20 300 0 0 {name=l16 lab=VREG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 450 0 0 {name=MPI1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {NAND pull-up, 4u so its drop is small beside the starve source} 40 485 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 420 0 0 {name=l17 lab=PS1}
-C {lab_pin.sym} -20 450 0 0 {name=l18 lab=N5}
-C {lab_pin.sym} 20 480 0 0 {name=l19 lab=N1}
-C {lab_pin.sym} 20 450 0 0 {name=l20 lab=VREG}
-C {sg13g2_pr/sg13_lv_pmos.sym} -150 450 0 0 {name=MPEN l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {enable pull-up, same as the data input} -110 485 0 0 0.2 0.2 {}
-C {lab_pin.sym} -130 420 0 0 {name=l21 lab=PS1}
-C {lab_pin.sym} -170 450 0 0 {name=l22 lab=EN}
-C {lab_pin.sym} -130 480 0 0 {name=l23 lab=N1}
-C {lab_pin.sym} -130 450 0 0 {name=l24 lab=VREG}
-T {enable NAND} -90 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNI1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {NAND pull-down, 2u, in series with the enable device} 40 635 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 570 0 0 {name=l25 lab=N1}
-C {lab_pin.sym} -20 600 0 0 {name=l26 lab=N5}
-C {lab_pin.sym} 20 630 0 0 {name=l27 lab=NE}
-C {lab_pin.sym} 20 600 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -150 750 0 0 {name=MNEN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {enable pull-down, same as the data input} -110 785 0 0 0.2 0.2 {}
-C {lab_pin.sym} -130 720 0 0 {name=l29 lab=NE}
-C {lab_pin.sym} -170 750 0 0 {name=l30 lab=EN}
-C {lab_pin.sym} -130 780 0 0 {name=l31 lab=NS1}
-C {lab_pin.sym} -130 750 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MNS1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {NMOS starve source, 1:1 copy of the diode} 40 785 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 720 0 0 {name=l33 lab=NS1}
-C {lab_pin.sym} -20 750 0 0 {name=l34 lab=IDAC}
-C {lab_pin.sym} 20 780 0 0 {name=l35 lab=VSS}
-C {lab_pin.sym} 20 750 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=MPS2 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PMOS starve source, 1:1 copy of the PMOS diode} 340 335 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 270 0 0 {name=l37 lab=VREG}
-C {lab_pin.sym} 280 300 0 0 {name=l38 lab=PBIAS}
-C {lab_pin.sym} 320 330 0 0 {name=l39 lab=PS2}
-C {lab_pin.sym} 320 300 0 0 {name=l40 lab=VREG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 450 0 0 {name=MPI2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {switch, 4u so its drop is small beside the starve source} 340 485 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 420 0 0 {name=l41 lab=PS2}
-C {lab_pin.sym} 280 450 0 0 {name=l42 lab=N1}
-C {lab_pin.sym} 320 480 0 0 {name=l43 lab=N2}
-C {lab_pin.sym} 320 450 0 0 {name=l44 lab=VREG}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MNI2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {switch, 2u, half the PMOS for equal drive} 340 635 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 570 0 0 {name=l45 lab=N2}
-C {lab_pin.sym} 280 600 0 0 {name=l46 lab=N1}
-C {lab_pin.sym} 320 630 0 0 {name=l47 lab=NS2}
-C {lab_pin.sym} 320 600 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 750 0 0 {name=MNS2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {NMOS starve source, 1:1 copy of the diode} 340 785 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 720 0 0 {name=l49 lab=NS2}
-C {lab_pin.sym} 280 750 0 0 {name=l50 lab=IDAC}
-C {lab_pin.sym} 320 780 0 0 {name=l51 lab=VSS}
-C {lab_pin.sym} 320 750 0 0 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MPS3 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PMOS starve source, 1:1 copy of the PMOS diode} 640 335 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 270 0 0 {name=l53 lab=VREG}
-C {lab_pin.sym} 580 300 0 0 {name=l54 lab=PBIAS}
-C {lab_pin.sym} 620 330 0 0 {name=l55 lab=PS3}
-C {lab_pin.sym} 620 300 0 0 {name=l56 lab=VREG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 450 0 0 {name=MPI3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {switch, 4u so its drop is small beside the starve source} 640 485 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 420 0 0 {name=l57 lab=PS3}
-C {lab_pin.sym} 580 450 0 0 {name=l58 lab=N2}
-C {lab_pin.sym} 620 480 0 0 {name=l59 lab=N3}
-C {lab_pin.sym} 620 450 0 0 {name=l60 lab=VREG}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MNI3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {switch, 2u, half the PMOS for equal drive} 640 635 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 570 0 0 {name=l61 lab=N3}
-C {lab_pin.sym} 580 600 0 0 {name=l62 lab=N2}
-C {lab_pin.sym} 620 630 0 0 {name=l63 lab=NS3}
-C {lab_pin.sym} 620 600 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=MNS3 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {NMOS starve source, 1:1 copy of the diode} 640 785 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 720 0 0 {name=l65 lab=NS3}
-C {lab_pin.sym} 580 750 0 0 {name=l66 lab=IDAC}
-C {lab_pin.sym} 620 780 0 0 {name=l67 lab=VSS}
-C {lab_pin.sym} 620 750 0 0 {name=l68 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MPS4 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PMOS starve source, 1:1 copy of the PMOS diode} 940 335 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 270 0 0 {name=l69 lab=VREG}
-C {lab_pin.sym} 880 300 0 0 {name=l70 lab=PBIAS}
-C {lab_pin.sym} 920 330 0 0 {name=l71 lab=PS4}
-C {lab_pin.sym} 920 300 0 0 {name=l72 lab=VREG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 450 0 0 {name=MPI4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {switch, 4u so its drop is small beside the starve source} 940 485 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 420 0 0 {name=l73 lab=PS4}
-C {lab_pin.sym} 880 450 0 0 {name=l74 lab=N3}
-C {lab_pin.sym} 920 480 0 0 {name=l75 lab=N4}
-C {lab_pin.sym} 920 450 0 0 {name=l76 lab=VREG}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MNI4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {switch, 2u, half the PMOS for equal drive} 940 635 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 570 0 0 {name=l77 lab=N4}
-C {lab_pin.sym} 880 600 0 0 {name=l78 lab=N3}
-C {lab_pin.sym} 920 630 0 0 {name=l79 lab=NS4}
-C {lab_pin.sym} 920 600 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=MNS4 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {NMOS starve source, 1:1 copy of the diode} 940 785 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 720 0 0 {name=l81 lab=NS4}
-C {lab_pin.sym} 880 750 0 0 {name=l82 lab=IDAC}
-C {lab_pin.sym} 920 780 0 0 {name=l83 lab=VSS}
-C {lab_pin.sym} 920 750 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MPS5 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PMOS starve source, 1:1 copy of the PMOS diode} 1240 335 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 270 0 0 {name=l85 lab=VREG}
-C {lab_pin.sym} 1180 300 0 0 {name=l86 lab=PBIAS}
-C {lab_pin.sym} 1220 330 0 0 {name=l87 lab=PS5}
-C {lab_pin.sym} 1220 300 0 0 {name=l88 lab=VREG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 450 0 0 {name=MPI5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {switch, 4u so its drop is small beside the starve source} 1240 485 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 420 0 0 {name=l89 lab=PS5}
-C {lab_pin.sym} 1180 450 0 0 {name=l90 lab=N4}
-C {lab_pin.sym} 1220 480 0 0 {name=l91 lab=N5}
-C {lab_pin.sym} 1220 450 0 0 {name=l92 lab=VREG}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MNI5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {switch, 2u, half the PMOS for equal drive} 1240 635 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 570 0 0 {name=l93 lab=N5}
-C {lab_pin.sym} 1180 600 0 0 {name=l94 lab=N4}
-C {lab_pin.sym} 1220 630 0 0 {name=l95 lab=NS5}
-C {lab_pin.sym} 1220 600 0 0 {name=l96 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=MNS5 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {NMOS starve source, 1:1 copy of the diode} 1240 785 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 720 0 0 {name=l97 lab=NS5}
-C {lab_pin.sym} 1180 750 0 0 {name=l98 lab=IDAC}
-C {lab_pin.sym} 1220 780 0 0 {name=l99 lab=VSS}
-C {lab_pin.sym} 1220 750 0 0 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MCN[4:0] l=1u w=3.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 0 {name=l101 lab=VSS}
-C {lab_pin.sym} -20 1000 0 0 {name=l102 lab=N1,N2,N3,N4,N5}
-C {lab_pin.sym} 20 1030 0 0 {name=l103 lab=VSS}
-C {lab_pin.sym} 20 1000 0 0 {name=l104 lab=VSS}
-T {stage loads are gate capacitors, not MIM. Their charge over a swing falls as Vth rises, which offsets the slow corners.} 60 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1000 0 0 {name=MCP[4:0] l=1u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 970 0 0 {name=l105 lab=VREG}
-C {lab_pin.sym} 280 1000 0 0 {name=l106 lab=N1,N2,N3,N4,N5}
-C {lab_pin.sym} 320 1030 0 0 {name=l107 lab=VREG}
-C {lab_pin.sym} 320 1000 0 0 {name=l108 lab=VREG}
-T {PMOS half of the load, about twice the NMOS area for equal charge} 360 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=MPB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output buffer, a small load on the last stage} 1640 335 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 270 0 0 {name=l109 lab=VREG}
-C {lab_pin.sym} 1580 300 0 0 {name=l110 lab=N5}
-C {lab_pin.sym} 1620 330 0 0 {name=l111 lab=NB}
-C {lab_pin.sym} 1620 300 0 0 {name=l112 lab=VREG}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 450 0 0 {name=MNB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half the PMOS width for a centred trip} 1640 485 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 420 0 0 {name=l113 lab=NB}
-C {lab_pin.sym} 1580 450 0 0 {name=l114 lab=N5}
-C {lab_pin.sym} 1620 480 0 0 {name=l115 lab=VSS}
-C {lab_pin.sym} 1620 450 0 0 {name=l116 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 300 0 0 {name=MPB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {second buffer stage, drives the level shifter} 1940 335 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1920 270 0 0 {name=l117 lab=VREG}
-C {lab_pin.sym} 1880 300 0 0 {name=l118 lab=NB}
-C {lab_pin.sym} 1920 330 0 0 {name=l119 lab=OSC}
-C {lab_pin.sym} 1920 300 0 0 {name=l120 lab=VREG}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 450 0 0 {name=MNB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half the PMOS width for a centred trip} 1940 485 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1920 420 0 0 {name=l121 lab=OSC}
-C {lab_pin.sym} 1880 450 0 0 {name=l122 lab=NB}
-C {lab_pin.sym} 1920 480 0 0 {name=l123 lab=VSS}
-C {lab_pin.sym} 1920 450 0 0 {name=l124 lab=VSS}
+C {iopin.sym} -900 -400 0 0 {name=p1 lab=VREG}
+C {iopin.sym} -900 400 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -900 150 0 0 {name=p3 lab=IDAC}
+C {ipin.sym} -60 160 0 0 {name=p4 lab=EN}
+C {opin.sym} 3700 -40 0 0 {name=p5 lab=OSC}
+C {sg13g2_pr/sg13_lv_nmos.sym} -760 260 0 1 {name=MDIODE l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {IDAC diode, mirrored 1:1 into
+every stage. L of 4u keeps the
+copies within a few percent
+over corners.} -940 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 260 0 0 {name=MPBIAS l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copies IDAC into the PMOS bias
+branch, same 4u/4u as the diode} -560 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -250 0 0 {name=MPDIODE l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS starve diode, twice the NMOS
+width for the same current} -560 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=MPS1 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS starve source, 1:1
+copy of the PMOS diode} 100 -265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -130 0 0 {name=MPI1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND pull-up, 4u so its drop is
+small beside the starve source} 100 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 -130 0 1 {name=MPEN l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {enable pull-up, same
+as the data input} -500 -150 0 0 0.2 0.2 {}
+T {enable NAND} -250 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MNI1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND pull-down, 2u, in series
+with the enable device} 100 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MNEN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {enable pull-down, same
+as the data input} 100 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MNS1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS starve source, 1:1
+copy of the diode} 100 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 -250 0 0 {name=MPS2 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS starve source, 1:1
+copy of the PMOS diode} 750 -265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 -130 0 0 {name=MPI2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {switch, 4u so its drop is small
+beside the starve source} 750 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 60 0 0 {name=MNI2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch, 2u, half the PMOS
+for equal drive} 750 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 260 0 0 {name=MNS2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS starve source, 1:1
+copy of the diode} 750 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -250 0 0 {name=MPS3 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS starve source, 1:1
+copy of the PMOS diode} 1400 -265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -130 0 0 {name=MPI3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {switch, 4u so its drop is small
+beside the starve source} 1400 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 60 0 0 {name=MNI3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch, 2u, half the PMOS
+for equal drive} 1400 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 260 0 0 {name=MNS3 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS starve source, 1:1
+copy of the diode} 1400 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 -250 0 0 {name=MPS4 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS starve source, 1:1
+copy of the PMOS diode} 2050 -265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 -130 0 0 {name=MPI4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {switch, 4u so its drop is small
+beside the starve source} 2050 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 60 0 0 {name=MNI4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch, 2u, half the PMOS
+for equal drive} 2050 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 260 0 0 {name=MNS4 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS starve source, 1:1
+copy of the diode} 2050 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -250 0 0 {name=MPS5 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS starve source, 1:1
+copy of the PMOS diode} 2700 -265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -130 0 0 {name=MPI5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {switch, 4u so its drop is small
+beside the starve source} 2700 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 60 0 0 {name=MNI5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch, 2u, half the PMOS
+for equal drive} 2700 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 260 0 0 {name=MNS5 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS starve source, 1:1
+copy of the diode} 2700 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 260 0 0 {name=MCN[4] l=1u w=3.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stage loads are gate capacitors,
+not MIM. Their charge over a
+swing falls as Vth rises, which
+offsets the slow corners.} 435 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 260 0 0 {name=MCN[3] l=1u w=3.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 260 0 0 {name=MCN[2] l=1u w=3.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2350 260 0 0 {name=MCN[1] l=1u w=3.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 260 0 0 {name=MCN[0] l=1u w=3.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=MCP[4] l=1u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS half of the load,
+about twice the NMOS area
+for equal charge} 435 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -250 0 0 {name=MCP[3] l=1u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -250 0 0 {name=MCP[2] l=1u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -250 0 0 {name=MCP[1] l=1u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -250 0 0 {name=MCP[0] l=1u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3250 -130 0 0 {name=MPB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output buffer, a small
+load on the last stage} 3290 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3250 60 0 0 {name=MNB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half the PMOS width
+for a centred trip} 3290 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3510 -130 0 0 {name=MPB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second buffer stage,
+drives the level shifter} 3550 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3510 60 0 0 {name=MNB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half the PMOS width
+for a centred trip} 3550 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} -640 -190 0 0 {name=l1 lab=PBIAS}
+C {lab_pin.sym} -60 -250 0 0 {name=l2 lab=PBIAS}
+C {lab_pin.sym} 590 -250 0 0 {name=l3 lab=PBIAS}
+C {lab_pin.sym} 1240 -250 0 0 {name=l4 lab=PBIAS}
+C {lab_pin.sym} 1890 -250 0 0 {name=l5 lab=PBIAS}
+C {lab_pin.sym} 2540 -250 0 0 {name=l6 lab=PBIAS}
+C {lab_pin.sym} -60 260 0 0 {name=l7 lab=IDAC}
+C {lab_pin.sym} 590 260 0 0 {name=l8 lab=IDAC}
+C {lab_pin.sym} 1240 260 0 0 {name=l9 lab=IDAC}
+C {lab_pin.sym} 1890 260 0 0 {name=l10 lab=IDAC}
+C {lab_pin.sym} 2540 260 0 0 {name=l11 lab=IDAC}
+C {lab_pin.sym} -60 -130 0 0 {name=l12 lab=N5}
+C {lab_pin.sym} -60 60 0 0 {name=l13 lab=N5}
+C {lab_pin.sym} -200 -130 0 1 {name=l14 lab=EN}
+C {lab_pin.sym} 3230 -40 0 0 {name=l15 lab=N5}
+N -900 -400 3530 -400 {lab=VREG}
+N -900 400 3530 400 {lab=VSS}
+N -900 150 -780 150 {}
+N -780 150 -780 200 {}
+N -780 200 -780 230 {}
+N -700 200 -780 200 {}
+N -700 200 -700 260 {}
+N -740 260 -700 260 {}
+N -700 260 -620 260 {}
+N -780 260 -780 290 {}
+N -780 290 -780 400 {}
+N -580 260 -580 290 {}
+N -580 290 -580 400 {}
+N -580 -250 -580 -280 {}
+N -580 -280 -580 -400 {}
+N -580 -220 -580 -190 {}
+N -580 -190 -580 230 {}
+N -620 -250 -640 -250 {}
+N -640 -250 -640 -190 {}
+N -640 -190 -580 -190 {}
+N 20 -250 20 -280 {}
+N 20 -280 20 -400 {}
+N 20 -220 20 -190 {}
+N 20 -190 20 -160 {}
+N 20 -190 -280 -190 {}
+N -280 -190 -280 -160 {}
+N 20 -130 30 -130 {}
+N 30 -130 30 -400 {}
+N -280 -130 -290 -130 {}
+N -290 -130 -290 -400 {}
+N 20 -100 20 -70 {}
+N 20 -70 20 -40 {}
+N 20 -40 20 30 {}
+N -280 -100 -280 -70 {}
+N -280 -70 20 -70 {}
+N -60 -250 -20 -250 {}
+N -60 -130 -20 -130 {}
+N -200 -130 -240 -130 {}
+N -60 60 -20 60 {}
+N -60 160 -20 160 {}
+N -60 260 -20 260 {}
+N 20 90 20 130 {}
+N 20 190 20 230 {}
+N 20 60 30 60 {}
+N 30 60 30 160 {}
+N 20 160 30 160 {}
+N 30 160 30 400 {}
+N 20 260 20 290 {}
+N 20 290 20 400 {}
+N 20 -40 380 -40 {}
+N 380 -40 630 -40 {}
+N 380 -40 380 -250 {}
+N 380 -40 380 260 {}
+N 420 -220 420 -250 {}
+N 420 -250 420 -280 {}
+N 420 -280 420 -400 {}
+N 420 230 420 260 {}
+N 420 260 420 290 {}
+N 420 290 420 400 {}
+N 670 -250 670 -280 {}
+N 670 -280 670 -400 {}
+N 670 -220 670 -160 {}
+N 670 -130 680 -130 {}
+N 680 -130 680 -400 {}
+N 630 -130 630 -40 {}
+N 630 -40 630 60 {}
+N 670 -100 670 -40 {}
+N 670 -40 670 30 {}
+N 670 60 680 60 {}
+N 680 60 680 400 {}
+N 670 90 670 230 {}
+N 670 260 670 290 {}
+N 670 290 670 400 {}
+N 590 -250 630 -250 {}
+N 590 260 630 260 {}
+N 670 -40 1030 -40 {}
+N 1030 -40 1280 -40 {}
+N 1030 -40 1030 -250 {}
+N 1030 -40 1030 260 {}
+N 1070 -220 1070 -250 {}
+N 1070 -250 1070 -280 {}
+N 1070 -280 1070 -400 {}
+N 1070 230 1070 260 {}
+N 1070 260 1070 290 {}
+N 1070 290 1070 400 {}
+N 1320 -250 1320 -280 {}
+N 1320 -280 1320 -400 {}
+N 1320 -220 1320 -160 {}
+N 1320 -130 1330 -130 {}
+N 1330 -130 1330 -400 {}
+N 1280 -130 1280 -40 {}
+N 1280 -40 1280 60 {}
+N 1320 -100 1320 -40 {}
+N 1320 -40 1320 30 {}
+N 1320 60 1330 60 {}
+N 1330 60 1330 400 {}
+N 1320 90 1320 230 {}
+N 1320 260 1320 290 {}
+N 1320 290 1320 400 {}
+N 1240 -250 1280 -250 {}
+N 1240 260 1280 260 {}
+N 1320 -40 1680 -40 {}
+N 1680 -40 1930 -40 {}
+N 1680 -40 1680 -250 {}
+N 1680 -40 1680 260 {}
+N 1720 -220 1720 -250 {}
+N 1720 -250 1720 -280 {}
+N 1720 -280 1720 -400 {}
+N 1720 230 1720 260 {}
+N 1720 260 1720 290 {}
+N 1720 290 1720 400 {}
+N 1970 -250 1970 -280 {}
+N 1970 -280 1970 -400 {}
+N 1970 -220 1970 -160 {}
+N 1970 -130 1980 -130 {}
+N 1980 -130 1980 -400 {}
+N 1930 -130 1930 -40 {}
+N 1930 -40 1930 60 {}
+N 1970 -100 1970 -40 {}
+N 1970 -40 1970 30 {}
+N 1970 60 1980 60 {}
+N 1980 60 1980 400 {}
+N 1970 90 1970 230 {}
+N 1970 260 1970 290 {}
+N 1970 290 1970 400 {}
+N 1890 -250 1930 -250 {}
+N 1890 260 1930 260 {}
+N 1970 -40 2330 -40 {}
+N 2330 -40 2580 -40 {}
+N 2330 -40 2330 -250 {}
+N 2330 -40 2330 260 {}
+N 2370 -220 2370 -250 {}
+N 2370 -250 2370 -280 {}
+N 2370 -280 2370 -400 {}
+N 2370 230 2370 260 {}
+N 2370 260 2370 290 {}
+N 2370 290 2370 400 {}
+N 2620 -250 2620 -280 {}
+N 2620 -280 2620 -400 {}
+N 2620 -220 2620 -160 {}
+N 2620 -130 2630 -130 {}
+N 2630 -130 2630 -400 {}
+N 2580 -130 2580 -40 {}
+N 2580 -40 2580 60 {}
+N 2620 -100 2620 -40 {}
+N 2620 -40 2620 30 {}
+N 2620 60 2630 60 {}
+N 2630 60 2630 400 {}
+N 2620 90 2620 230 {}
+N 2620 260 2620 290 {}
+N 2620 290 2620 400 {}
+N 2540 -250 2580 -250 {}
+N 2540 260 2580 260 {}
+N 2620 -40 2980 -40 {}
+N 2980 -40 3230 -40 {}
+N 2980 -40 2980 -250 {}
+N 2980 -40 2980 260 {}
+N 3020 -220 3020 -250 {}
+N 3020 -250 3020 -280 {}
+N 3020 -280 3020 -400 {}
+N 3020 230 3020 260 {}
+N 3020 260 3020 290 {}
+N 3020 290 3020 400 {}
+N 3230 -130 3230 -40 {}
+N 3230 -40 3230 60 {}
+N 3270 -130 3270 -160 {}
+N 3270 -160 3270 -400 {}
+N 3270 60 3270 90 {}
+N 3270 90 3270 400 {}
+N 3270 -100 3270 -40 {}
+N 3270 -40 3270 30 {}
+N 3270 -40 3490 -40 {}
+N 3490 -130 3490 -40 {}
+N 3490 -40 3490 60 {}
+N 3530 -130 3530 -160 {}
+N 3530 -160 3530 -400 {}
+N 3530 60 3530 90 {}
+N 3530 90 3530 400 {}
+N 3530 -100 3530 -40 {}
+N 3530 -40 3530 30 {}
+N 3530 -40 3700 -40 {}
