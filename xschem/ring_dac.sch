@@ -4,145 +4,199 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -200 -380 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -200 -360 0 0 {name=p3 lab=PREF}
-C {ipin.sym} -200 -340 0 0 {name=p4 lab=T0}
-C {ipin.sym} -200 -320 0 0 {name=p5 lab=T1}
-C {ipin.sym} -200 -300 0 0 {name=p6 lab=T2}
-C {ipin.sym} -200 -280 0 0 {name=p7 lab=T3}
-C {ipin.sym} -200 -260 0 0 {name=p8 lab=T4}
-C {opin.sym} -200 -240 0 0 {name=p9 lab=IDAC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MIP0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 0 inverter, minimum size, drives one switch gate} 40 35 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=T0}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=TB0}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MIN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half the PMOS width} 40 185 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 120 0 0 {name=l5 lab=TB0}
-C {lab_pin.sym} -20 150 0 0 {name=l6 lab=T0}
-C {lab_pin.sym} 20 180 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 20 150 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MIP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 1 inverter, minimum size, drives one switch gate} 340 35 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 -30 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 280 0 0 0 {name=l10 lab=T1}
-C {lab_pin.sym} 320 30 0 0 {name=l11 lab=TB1}
-C {lab_pin.sym} 320 0 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MIN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half the PMOS width} 340 185 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 120 0 0 {name=l13 lab=TB1}
-C {lab_pin.sym} 280 150 0 0 {name=l14 lab=T1}
-C {lab_pin.sym} 320 180 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 320 150 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MIP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 2 inverter, minimum size, drives one switch gate} 640 35 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 -30 0 0 {name=l17 lab=VDD}
-C {lab_pin.sym} 580 0 0 0 {name=l18 lab=T2}
-C {lab_pin.sym} 620 30 0 0 {name=l19 lab=TB2}
-C {lab_pin.sym} 620 0 0 0 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MIN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half the PMOS width} 640 185 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 120 0 0 {name=l21 lab=TB2}
-C {lab_pin.sym} 580 150 0 0 {name=l22 lab=T2}
-C {lab_pin.sym} 620 180 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 620 150 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MIP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 3 inverter, minimum size, drives one switch gate} 940 35 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 -30 0 0 {name=l25 lab=VDD}
-C {lab_pin.sym} 880 0 0 0 {name=l26 lab=T3}
-C {lab_pin.sym} 920 30 0 0 {name=l27 lab=TB3}
-C {lab_pin.sym} 920 0 0 0 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=MIN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half the PMOS width} 940 185 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 120 0 0 {name=l29 lab=TB3}
-C {lab_pin.sym} 880 150 0 0 {name=l30 lab=T3}
-C {lab_pin.sym} 920 180 0 0 {name=l31 lab=VSS}
-C {lab_pin.sym} 920 150 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MIP4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 4 inverter, minimum size, drives one switch gate} 1240 35 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -30 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=T4}
-C {lab_pin.sym} 1220 30 0 0 {name=l35 lab=TB4}
-C {lab_pin.sym} 1220 0 0 0 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 150 0 0 {name=MIN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half the PMOS width} 1240 185 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 120 0 0 {name=l37 lab=TB4}
-C {lab_pin.sym} 1180 150 0 0 {name=l38 lab=T4}
-C {lab_pin.sym} 1220 180 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 1220 150 0 0 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MUO l=8u w=40u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {offset of 40 unit fingers sets code 0 at 0.72 of code 16} 40 435 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 370 0 0 {name=l41 lab=VDD}
-C {lab_pin.sym} -20 400 0 0 {name=l42 lab=PREF}
-C {lab_pin.sym} 20 430 0 0 {name=l43 lab=DO}
-C {lab_pin.sym} 20 400 0 0 {name=l44 lab=VDD}
-T {unit finger 1u/8u at 0.1 uA, the same finger as the PREF diode. L of 8u holds the unit within 2% from 1.08 to 1.32 V.} 60 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MSO l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l45 lab=DO}
-C {lab_pin.sym} -20 600 0 0 {name=l46 lab=VSS}
-C {lab_pin.sym} 20 630 0 0 {name=l47 lab=IDAC}
-C {lab_pin.sym} 20 600 0 0 {name=l48 lab=VDD}
-T {always on, so the offset units see the same drop as the switched ones} 60 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MU0 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {LSB, one unit finger} 340 435 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 370 0 0 {name=l49 lab=VDD}
-C {lab_pin.sym} 280 400 0 0 {name=l50 lab=PREF}
-C {lab_pin.sym} 320 430 0 0 {name=l51 lab=D0}
-C {lab_pin.sym} 320 400 0 0 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MS0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {switch of the 1-unit group, 1u so its drop stays small at 0.1 uA a unit} 340 635 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 570 0 0 {name=l53 lab=D0}
-C {lab_pin.sym} 280 600 0 0 {name=l54 lab=TB0}
-C {lab_pin.sym} 320 630 0 0 {name=l55 lab=IDAC}
-C {lab_pin.sym} 320 600 0 0 {name=l56 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MU1 l=8u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 1, two unit fingers, so its mismatch scales with area as two units would} 640 435 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 370 0 0 {name=l57 lab=VDD}
-C {lab_pin.sym} 580 400 0 0 {name=l58 lab=PREF}
-C {lab_pin.sym} 620 430 0 0 {name=l59 lab=D1}
-C {lab_pin.sym} 620 400 0 0 {name=l60 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {switch of the 2-unit group, 1u so its drop stays small at 0.1 uA a unit} 640 635 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 570 0 0 {name=l61 lab=D1}
-C {lab_pin.sym} 580 600 0 0 {name=l62 lab=TB1}
-C {lab_pin.sym} 620 630 0 0 {name=l63 lab=IDAC}
-C {lab_pin.sym} 620 600 0 0 {name=l64 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MU2 l=8u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 2, four unit fingers} 940 435 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 370 0 0 {name=l65 lab=VDD}
-C {lab_pin.sym} 880 400 0 0 {name=l66 lab=PREF}
-C {lab_pin.sym} 920 430 0 0 {name=l67 lab=D2}
-C {lab_pin.sym} 920 400 0 0 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=MS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {switch of the 4-unit group, 1u so its drop stays small at 0.1 uA a unit} 940 635 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 570 0 0 {name=l69 lab=D2}
-C {lab_pin.sym} 880 600 0 0 {name=l70 lab=TB2}
-C {lab_pin.sym} 920 630 0 0 {name=l71 lab=IDAC}
-C {lab_pin.sym} 920 600 0 0 {name=l72 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MU3 l=8u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 3, eight unit fingers} 1240 435 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 370 0 0 {name=l73 lab=VDD}
-C {lab_pin.sym} 1180 400 0 0 {name=l74 lab=PREF}
-C {lab_pin.sym} 1220 430 0 0 {name=l75 lab=D3}
-C {lab_pin.sym} 1220 400 0 0 {name=l76 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {switch of the 8-unit group, 1u so its drop stays small at 0.1 uA a unit} 1240 635 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 570 0 0 {name=l77 lab=D3}
-C {lab_pin.sym} 1180 600 0 0 {name=l78 lab=TB3}
-C {lab_pin.sym} 1220 630 0 0 {name=l79 lab=IDAC}
-C {lab_pin.sym} 1220 600 0 0 {name=l80 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=MU4 l=8u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bit 4, sixteen unit fingers} 1540 435 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 370 0 0 {name=l81 lab=VDD}
-C {lab_pin.sym} 1480 400 0 0 {name=l82 lab=PREF}
-C {lab_pin.sym} 1520 430 0 0 {name=l83 lab=D4}
-C {lab_pin.sym} 1520 400 0 0 {name=l84 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=MS4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {switch of the 16-unit group, 1u so its drop stays small at 0.1 uA a unit} 1540 635 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 570 0 0 {name=l85 lab=D4}
-C {lab_pin.sym} 1480 600 0 0 {name=l86 lab=TB4}
-C {lab_pin.sym} 1520 630 0 0 {name=l87 lab=IDAC}
-C {lab_pin.sym} 1520 600 0 0 {name=l88 lab=VDD}
+C {iopin.sym} -200 -300 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -200 240 0 0 {name=p2 lab=VSS}
+C {ipin.sym} 1840 -150 0 0 {name=p3 lab=PREF}
+C {ipin.sym} 0 0 0 0 {name=p4 lab=T0}
+C {ipin.sym} 320 0 0 0 {name=p5 lab=T1}
+C {ipin.sym} 640 0 0 0 {name=p6 lab=T2}
+C {ipin.sym} 960 0 0 0 {name=p7 lab=T3}
+C {ipin.sym} 1280 0 0 0 {name=p8 lab=T4}
+C {opin.sym} 4000 100 0 0 {name=p9 lab=IDAC}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -60 0 0 {name=MIP0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 0 inverter, minimum size,
+drives one switch gate} 160 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 60 0 0 {name=MIN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half the PMOS width} 160 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -60 0 0 {name=MIP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 1 inverter, minimum size,
+drives one switch gate} 480 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 60 0 0 {name=MIN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half the PMOS width} 480 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -60 0 0 {name=MIP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 2 inverter, minimum size,
+drives one switch gate} 800 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 60 0 0 {name=MIN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half the PMOS width} 800 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -60 0 0 {name=MIP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 3 inverter, minimum size,
+drives one switch gate} 1120 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 60 0 0 {name=MIN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half the PMOS width} 1120 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -60 0 0 {name=MIP4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 4 inverter, minimum size,
+drives one switch gate} 1440 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 60 0 0 {name=MIN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half the PMOS width} 1440 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -150 0 0 {name=MUO l=8u w=40u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {offset of 40 unit fingers sets
+code 0 at 0.72 of code 16} 2000 -170 0 0 0.2 0.2 {}
+T {unit finger 1u/8u at 0.1 uA, the same finger as the PREF diode. L of 8u holds the unit within 2% from 1.08 to 1.32 V.} 1900 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 0 0 0 {name=MSO l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {always on, so the offset
+units see the same drop
+as the switched ones} 2000 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -150 0 0 {name=MU0 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {LSB, one unit finger} 2380 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 0 0 0 {name=MS0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {switch of the 1-unit group,
+1u so its drop stays small
+at 0.1 uA a unit} 2380 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2660 -150 0 0 {name=MU1 l=8u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 1, two unit fingers, so
+its mismatch scales with area
+as two units would} 2760 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2660 0 0 0 {name=MS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {switch of the 2-unit group,
+1u so its drop stays small
+at 0.1 uA a unit} 2760 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3040 -150 0 0 {name=MU2 l=8u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 2, four unit fingers} 3140 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3040 0 0 0 {name=MS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {switch of the 4-unit group,
+1u so its drop stays small
+at 0.1 uA a unit} 3140 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3420 -150 0 0 {name=MU3 l=8u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 3, eight unit fingers} 3520 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3420 0 0 0 {name=MS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {switch of the 8-unit group,
+1u so its drop stays small
+at 0.1 uA a unit} 3520 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -150 0 0 {name=MU4 l=8u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 4, sixteen unit fingers} 3900 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 0 0 0 {name=MS4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {switch of the 16-unit group,
+1u so its drop stays small
+at 0.1 uA a unit} 3900 -20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 0 0 1 {name=l1 lab=TB0}
+C {lab_pin.sym} 540 0 0 1 {name=l2 lab=TB1}
+C {lab_pin.sym} 860 0 0 1 {name=l3 lab=TB2}
+C {lab_pin.sym} 1180 0 0 1 {name=l4 lab=TB3}
+C {lab_pin.sym} 1500 0 0 1 {name=l5 lab=TB4}
+C {lab_pin.sym} 1840 0 0 0 {name=l6 lab=VSS}
+C {lab_pin.sym} 2220 -150 0 0 {name=l7 lab=PREF}
+C {lab_pin.sym} 2220 0 0 0 {name=l8 lab=TB0}
+C {lab_pin.sym} 2600 -150 0 0 {name=l9 lab=PREF}
+C {lab_pin.sym} 2600 0 0 0 {name=l10 lab=TB1}
+C {lab_pin.sym} 2980 -150 0 0 {name=l11 lab=PREF}
+C {lab_pin.sym} 2980 0 0 0 {name=l12 lab=TB2}
+C {lab_pin.sym} 3360 -150 0 0 {name=l13 lab=PREF}
+C {lab_pin.sym} 3360 0 0 0 {name=l14 lab=TB3}
+C {lab_pin.sym} 3740 -150 0 0 {name=l15 lab=PREF}
+C {lab_pin.sym} 3740 0 0 0 {name=l16 lab=TB4}
+N -200 -300 3830 -300 {lab=VDD}
+N -200 240 1420 240 {lab=VSS}
+N 0 0 100 0 {}
+N 100 -60 100 0 {}
+N 100 0 100 60 {}
+N 140 -60 140 -90 {}
+N 140 -90 140 -300 {}
+N 140 60 140 90 {}
+N 140 90 140 240 {}
+N 140 -30 140 0 {}
+N 140 0 140 30 {}
+N 140 0 220 0 {}
+N 320 0 420 0 {}
+N 420 -60 420 0 {}
+N 420 0 420 60 {}
+N 460 -60 460 -90 {}
+N 460 -90 460 -300 {}
+N 460 60 460 90 {}
+N 460 90 460 240 {}
+N 460 -30 460 0 {}
+N 460 0 460 30 {}
+N 460 0 540 0 {}
+N 640 0 740 0 {}
+N 740 -60 740 0 {}
+N 740 0 740 60 {}
+N 780 -60 780 -90 {}
+N 780 -90 780 -300 {}
+N 780 60 780 90 {}
+N 780 90 780 240 {}
+N 780 -30 780 0 {}
+N 780 0 780 30 {}
+N 780 0 860 0 {}
+N 960 0 1060 0 {}
+N 1060 -60 1060 0 {}
+N 1060 0 1060 60 {}
+N 1100 -60 1100 -90 {}
+N 1100 -90 1100 -300 {}
+N 1100 60 1100 90 {}
+N 1100 90 1100 240 {}
+N 1100 -30 1100 0 {}
+N 1100 0 1100 30 {}
+N 1100 0 1180 0 {}
+N 1280 0 1380 0 {}
+N 1380 -60 1380 0 {}
+N 1380 0 1380 60 {}
+N 1420 -60 1420 -90 {}
+N 1420 -90 1420 -300 {}
+N 1420 60 1420 90 {}
+N 1420 90 1420 240 {}
+N 1420 -30 1420 0 {}
+N 1420 0 1420 30 {}
+N 1420 0 1500 0 {}
+N 1840 -150 1880 -150 {}
+N 1840 0 1880 0 {}
+N 1920 -150 1920 -180 {}
+N 1920 -180 1920 -300 {}
+N 1920 -120 1920 -30 {}
+N 1920 0 1930 0 {}
+N 1930 0 1930 -300 {}
+N 1920 30 1920 100 {}
+N 2220 -150 2260 -150 {}
+N 2220 0 2260 0 {}
+N 2300 -150 2300 -180 {}
+N 2300 -180 2300 -300 {}
+N 2300 -120 2300 -30 {}
+N 2300 0 2310 0 {}
+N 2310 0 2310 -300 {}
+N 2300 30 2300 100 {}
+N 2600 -150 2640 -150 {}
+N 2600 0 2640 0 {}
+N 2680 -150 2680 -180 {}
+N 2680 -180 2680 -300 {}
+N 2680 -120 2680 -30 {}
+N 2680 0 2690 0 {}
+N 2690 0 2690 -300 {}
+N 2680 30 2680 100 {}
+N 2980 -150 3020 -150 {}
+N 2980 0 3020 0 {}
+N 3060 -150 3060 -180 {}
+N 3060 -180 3060 -300 {}
+N 3060 -120 3060 -30 {}
+N 3060 0 3070 0 {}
+N 3070 0 3070 -300 {}
+N 3060 30 3060 100 {}
+N 3360 -150 3400 -150 {}
+N 3360 0 3400 0 {}
+N 3440 -150 3440 -180 {}
+N 3440 -180 3440 -300 {}
+N 3440 -120 3440 -30 {}
+N 3440 0 3450 0 {}
+N 3450 0 3450 -300 {}
+N 3440 30 3440 100 {}
+N 3740 -150 3780 -150 {}
+N 3740 0 3780 0 {}
+N 3820 -150 3820 -180 {}
+N 3820 -180 3820 -300 {}
+N 3820 -120 3820 -30 {}
+N 3820 0 3830 0 {}
+N 3830 0 3830 -300 {}
+N 3820 30 3820 100 {}
+N 1920 100 2300 100 {}
+N 2300 100 2680 100 {}
+N 2680 100 3060 100 {}
+N 3060 100 3440 100 {}
+N 3440 100 3820 100 {}
+N 3820 100 4000 100 {}
