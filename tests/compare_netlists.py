@@ -61,9 +61,12 @@ def compare(before, after):
             faults.append("%s: %d terminals against %d" % (old["name"], len(old["nets"]), len(new["nets"])))
             continue
         for old_net, new_net in zip(old["nets"], new["nets"]):
-            if forward.setdefault(old_net, new_net) != new_net or backward.setdefault(new_net, old_net) != old_net:
-                faults.append("%s: net %s is %s here but %s elsewhere" % (
-                    old["name"], old_net, new_net, forward.get(old_net)))
+            if forward.setdefault(old_net, new_net) != new_net:
+                faults.append("%s: net %s becomes %s here but %s elsewhere" % (
+                    old["name"], old_net, new_net, forward[old_net]))
+            elif backward.setdefault(new_net, old_net) != old_net:
+                faults.append("%s: nets %s and %s both become %s" % (
+                    old["name"], backward[new_net], old_net, new_net))
     if faults:
         return "different", faults
     renamed = sorted("%s -> %s" % (old, new) for old, new in forward.items() if old != new)
