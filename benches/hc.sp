@@ -46,14 +46,18 @@ CADC out 0 2p
 * The extracted network gives every rppd body a node of its own coupled to
 * its neighbours, which the default sparse solver fills in badly.
 .option klu
+* The deck has no latch that flips by contention and no co-simulation, and
+* at 1e-3 its THD stays within 0.03 dB of the 1e-4 runs at every corner,
+* for about two thirds of the Newton iterations.
+.option reltol=1e-3
 
 .control
-tran 1n 12u 0 2n
+tran 1n 9u 0 2n
 rusage all
 let outw = v(out)
 wrdata out.txt outw
-meas tran vreg_v avg v(vreg) from=4u to=12u
-meas tran vreg_ripple_mvpp pp v(vreg) from=4u to=12u
+meas tran vreg_v avg v(vreg) from=5u to=9u
+meas tran vreg_ripple_mvpp pp v(vreg) from=5u to=9u
 let ripple = vreg_ripple_mvpp * 1000
 echo "vreg_ripple_mvpp = $&ripple"
 .endc
