@@ -24,18 +24,18 @@ xring vreg_ring 0 idac en osc ring
 xshift vdd vreg_ls 0 osc clk12 lshift
 xload clk12 0 cap_cmim w=4.47e-6 l=4.47e-6 m=1
 
-* enable at 1 us, code 0 until 5.1 us, then codes 1, 15, 16, 30 and 31 for 1.1 us each
+* enable at 1 us, code 0 until 5.1 us, then codes 1, 2, 15, 16, 29, 30 and 31 for 1.1 us each
 * Code 0 is held for 4 us more than the others because bias and iref settle slowest at ss_cold.
 ven ens 0 pwl 0 0 1u 0 1.002u 0.88
 ren ens en 1k
 .param hold=1.1u
 .param settle=4u
 .param vt={vdd}
-vt0 t0s 0 pwl 0 0 {settle+1*hold} 0 {settle+1*hold+1n} {vt} {settle+3*hold} {vt} {settle+3*hold+1n} 0 {settle+5*hold} 0 {settle+5*hold+1n} {vt}
-vt1 t1s 0 pwl 0 0 {settle+2*hold} 0 {settle+2*hold+1n} {vt} {settle+3*hold} {vt} {settle+3*hold+1n} 0 {settle+4*hold} 0 {settle+4*hold+1n} {vt}
-vt2 t2s 0 pwl 0 0 {settle+2*hold} 0 {settle+2*hold+1n} {vt} {settle+3*hold} {vt} {settle+3*hold+1n} 0 {settle+4*hold} 0 {settle+4*hold+1n} {vt}
-vt3 t3s 0 pwl 0 0 {settle+2*hold} 0 {settle+2*hold+1n} {vt} {settle+3*hold} {vt} {settle+3*hold+1n} 0 {settle+4*hold} 0 {settle+4*hold+1n} {vt}
-vt4 t4s 0 pwl 0 0 {settle+3*hold} 0 {settle+3*hold+1n} {vt}
+vt0 t0s 0 pwl 0 0 {settle+1*hold} 0 {settle+1*hold+1n} {vt} {settle+2*hold} {vt} {settle+2*hold+1n} 0 {settle+3*hold} 0 {settle+3*hold+1n} {vt} {settle+4*hold} {vt} {settle+4*hold+1n} 0 {settle+5*hold} 0 {settle+5*hold+1n} {vt} {settle+6*hold} {vt} {settle+6*hold+1n} 0 {settle+7*hold} 0 {settle+7*hold+1n} {vt}
+vt1 t1s 0 pwl 0 0 {settle+2*hold} 0 {settle+2*hold+1n} {vt} {settle+4*hold} {vt} {settle+4*hold+1n} 0 {settle+6*hold} 0 {settle+6*hold+1n} {vt}
+vt2 t2s 0 pwl 0 0 {settle+3*hold} 0 {settle+3*hold+1n} {vt} {settle+4*hold} {vt} {settle+4*hold+1n} 0 {settle+5*hold} 0 {settle+5*hold+1n} {vt}
+vt3 t3s 0 pwl 0 0 {settle+3*hold} 0 {settle+3*hold+1n} {vt} {settle+4*hold} {vt} {settle+4*hold+1n} 0 {settle+5*hold} 0 {settle+5*hold+1n} {vt}
+vt4 t4s 0 pwl 0 0 {settle+4*hold} 0 {settle+4*hold+1n} {vt}
 rt0 t0s t0 1k
 rt1 t1s t1 1k
 rt2 t2s t2 1k
@@ -46,28 +46,30 @@ rt4 t4s t4 1k
 save v(clk12) i(vregring)
 
 * Cap the step at 2 ns, which carries the tt run past a timestep failure on vdd near 2.2 us.
-tran 1n 10.6u 0 2n
+tran 1n 12.8u 0 2n
 rusage all
 
 let level = 0.5 * vecmax(v(clk12))
 let hold = 1.1u
 let settle = 4u
-let codes = vector(6)
+let codes = vector(8)
 let codes[0] = 0
 let codes[1] = 1
-let codes[2] = 15
-let codes[3] = 16
-let codes[4] = 30
-let codes[5] = 31
-let freq = 0 * vector(6)
-let good = 0 * vector(6)
+let codes[2] = 2
+let codes[3] = 15
+let codes[4] = 16
+let codes[5] = 29
+let codes[6] = 30
+let codes[7] = 31
+let freq = 0 * vector(8)
+let good = 0 * vector(8)
 
 * frequency over the last 0.8 us of each code
 * Six cycles from the first rising edge can reach past the next code change
 * below about 8.7 MHz, so the count drops to the most cycles (at least four)
 * that end before it.
 let index = 0
-while index < 6
+while index < 8
   let start = settle + (index + 1) * hold - 0.8u
   let stop = start + 0.8u
   let first = -1
@@ -87,37 +89,60 @@ while index < 6
   let index = index + 1
 end
 
+* frequencies at both ends and the middle of the range
 if good[0] > 0
   let f_code0_mhz = freq[0] / 1e6
   echo f_code0_mhz = $&f_code0_mhz
 end
+if good[1] > 0
+  let f_code1_mhz = freq[1] / 1e6
+  echo f_code1_mhz = $&f_code1_mhz
+end
+if good[2] > 0
+  let f_code2_mhz = freq[2] / 1e6
+  echo f_code2_mhz = $&f_code2_mhz
+end
 if good[3] > 0
-  let f_code16_mhz = freq[3] / 1e6
+  let f_code15_mhz = freq[3] / 1e6
+  echo f_code15_mhz = $&f_code15_mhz
+end
+if good[4] > 0
+  let f_code16_mhz = freq[4] / 1e6
   echo f_code16_mhz = $&f_code16_mhz
 end
 if good[5] > 0
-  let f_code31_mhz = freq[5] / 1e6
+  let f_code29_mhz = freq[5] / 1e6
+  echo f_code29_mhz = $&f_code29_mhz
+end
+if good[6] > 0
+  let f_code30_mhz = freq[6] / 1e6
+  echo f_code30_mhz = $&f_code30_mhz
+end
+if good[7] > 0
+  let f_code31_mhz = freq[7] / 1e6
   echo f_code31_mhz = $&f_code31_mhz
 end
 
-* largest step of the pairs 0-1, 15-16 and 30-31
-if good[0] > 0 and good[1] > 0 and good[2] > 0 and good[3] > 0 and good[4] > 0 and good[5] > 0
-  let step0 = abs(freq[1] - freq[0]) / freq[0]
-  let step15 = abs(freq[3] - freq[2]) / freq[2]
-  let step30 = abs(freq[5] - freq[4]) / freq[4]
-  let largest = step0
-  if step15 > largest
-    let largest = step15
-  end
-  if step30 > largest
-    let largest = step30
+* largest step of the adjacent pairs 0-1, 1-2, 15-16, 29-30 and 30-31
+let complete = good[0] * good[1] * good[2] * good[3] * good[4] * good[5] * good[6] * good[7]
+if complete > 0
+  let largest = 0
+  let index = 0
+  while index < 7
+    if codes[index + 1] - codes[index] eq 1
+      let step = abs(freq[index + 1] - freq[index]) / freq[index]
+      if step > largest
+        let largest = step
+      end
+    end
+    let index = index + 1
   end
   let lsb_max_pct = 100 * largest
   echo lsb_max_pct = $&lsb_max_pct
 end
 
 * duty cycle and ring supply current at code 16
-let start = settle + 4 * hold - 0.8u
+let start = settle + 5 * hold - 0.8u
 let first = -1
 let last = -1
 let falls = -1

@@ -38,9 +38,10 @@ T {bit 4 inverter, minimum size,
 drives one switch gate} 1440 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 60 0 0 {name=MIN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {half the PMOS width} 1440 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -150 0 0 {name=MUO l=8u w=40u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {offset of 40 unit fingers sets
-code 0 at 0.72 of code 16} 2000 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -150 0 0 {name=MUO l=8u w=44u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {offset of 44 unit fingers keeps
+the code 0 to 1 step below 2.5% at ff,
+where the ring gains more than the current} 2000 -170 0 0 0.2 0.2 {}
 T {unit finger 1u/8u at 0.1 uA, the same finger as the PREF diode. L of 8u holds the unit within 2% from 1.08 to 1.32 V.} 1900 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 0 0 0 {name=MSO l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {always on, so the offset
