@@ -43,10 +43,9 @@ test: netlists layout
 	signoff run signoff/rnet.toml
 	signoff run signoff/maris.toml
 
-# datasheet pictures: hc at tt (needs matplotlib) and the drawn cells
+# datasheet pictures from the run of `make test` (needs matplotlib) and the drawn cells
 plots: layout
-	signoff sim signoff/maris.toml hc --corner tt --samples 0 --out build/signoff/plots
-	PYTHONPATH=python python3 -m maris.plots build/signoff/plots/spec/hc/tt 3.9e-6 doc/hc_tt.png
+	PYTHONPATH=python python3 -m maris.plots build/signoff/maris doc
 	PYTHONPATH=python $(PYTHON_EXE) -m maris.layout_png build/layout/drivers.gds doc/drivers_layout.png 600
 	PYTHONPATH=python $(PYTHON_EXE) -m maris.layout_png build/layout/rnet.gds doc/rnet_layout.png 400
 

@@ -182,6 +182,27 @@ Units merged into multi-finger devices
    any corner (ring, reg_loop and iref_loop at tt, ss_cold and ff_hot,
    2026-12-21); the ring bench at tt went from 132 to 103 CPU s.
 
+DAC step above 2.5% with ff transistors
+   With an offset of 40 units the step from code 0 to 1 was 2.39% at tt,
+   2.32% at ss_cold and 2.57 to 2.59% with ff transistors (ring bench,
+   2026-12-21). With ff transistors f(0) sits below the straight line
+   through codes 16 and 31 (0.704 of code 16 at ff, 85 C, 1.08 V, against
+   0.714 for a frequency in proportion to the current), so the first step
+   is the largest. The
+   offset is now 44 units, and the stage loads grew from 3.8 and 7.5 um to
+   3.9 and 7.7 um. The loads were sized so that the slow end gains margin
+   rather than the tt code staying at 16: code 16 now runs at 12.51 MHz at
+   tt, and the search ends near code 13 at tt, 27 at ss_cold and 11 at
+   ff_hot. A first try with loads of 4.0 and 8.0 um kept 12.08 MHz at tt
+   but would have moved ss_cold to code 30. The ring bench now also runs
+   codes 2 and 29, and three rows hold the result at every corner: the
+   largest step of 0 to 2, 15 to 16 and 29 to 31 at 2.5% or less, code 2
+   below 12 MHz and code 29 above it. Largest step 2.16, 2.11 and 2.34% and
+   code 29 at 14.94, 12.34 and 15.88 MHz (tt, ss_cold, ff_hot), and at the
+   four crossings a step of 2.35% or less, code 29 at 12.69 MHz or more and
+   code 2 at 9.95 MHz or less (ring, 2026-12-21, scratch configuration with
+   the same netlists).
+
 iref loop cannot be opened at its ports
    A small rppd (RTEST) sits between the resistor node and the amplifier
    input, and iref_loop injects an AC current there, which equals a series
@@ -203,16 +224,24 @@ Mismatch runs stalled on driver edges
    at ss_cold; scratch deck of lshift into johnson6, 2026-12-21), and
    carries a second pulse source that restores the lost breakpoints.
 
-hc not shortened yet
-   A version of hc that starts the counter at 0.7 us and takes THD over the
-   last 4 periods of an 8 us run moved THD by 0.06 dB or less against the
-   12 us bench at tt, ss_cold and ff_hot, but cost 230 CPU s against 270 on
-   the loaded machine, and 4 of its 30 mismatch samples stopped with
-   "timestep too small" (the first, sample 8, at 3.117 us) against 2 of 30
-   for the 12 us bench (hc, 2026-12-21). hc therefore stays at 12 us until
-   the stalls are understood. They now are (lost clock breakpoints, see "hc
-   mismatch stalls"), so the 8 us bench with the breakpoint marker is the
-   next attempt; it has not been run yet.
+hc shortened to 9 us at a relative tolerance of 1e-3
+   A version of hc that took THD over the last 4 periods of an 8 us run
+   lost 4 of its 30 mismatch samples to "timestep too small", which turned
+   out to be lost clock breakpoints (see "hc mismatch stalls"). With the
+   breakpoint marker in place, hc now runs 9 us and takes THD over the 4
+   periods from 5 to 9 us. Cut from the 12 us runs of the drawn core, that
+   window gives THD within 0.03 dB of the last 8 periods at every corner,
+   while the 4 to 8 us window is still 0.5 dB off at ss_cold (OUT's period
+   mean settles by about 4.5 us there). hc also runs at reltol = 1e-3. It
+   has no latch that flips by contention and no co-simulated logic, and its
+   THD at 1e-3 was -62.134, -66.312 and -58.601 dBc at tt, ss_cold and
+   ff_hot against -62.143 at 1e-4 (tt) and -62.140, -66.289 and -58.601 from
+   the same window of the 12 us runs at 1e-4. At tt the run took 36,632
+   Newton iterations and 165 CPU s against 56,238 and 225 s at 1e-4 (hc,
+   9 us, scratch copies of the deck, 2026-12-21, machine loaded). All 30
+   mismatch samples at tt ran through, from -62.571 to -61.728 dBc against
+   -62.58 to -61.72 with the 12 us bench at 1e-4, in 4,122 CPU s in all
+   (1,099,414 iterations) against 9,420 s in the CI run of 2026-12-21.
 
 Counter clock buffers shared
    Each flip-flop had its own clock buffer pair. One pair in johnson6 now
@@ -302,6 +331,23 @@ Whole-circuit run still twice its aim
    within 0.3 dB and frequency within 0.1% of the trtol = 1 runs, has not
    been made yet.
 
+   Two more attempts were made on whole runs at tt (scratch copies of the
+   chip deck, 2026-12-21). With xtrtol = 7 the run passed the ramp and the
+   whole search but stopped with "timestep too small" at 34.21 us, after
+   DONE, with the counter and drivers switching, after 2,130 CPU s. The
+   counter's clock now comes from the ring with no breakpoint at its edges,
+   and a coarser step across a CLK12 edge throws the toggling flip-flop's
+   iterates off, as the lost breakpoint did in hc. With reltol = 1e-3 (and
+   trtol = 1) it stopped at 5.034 us, in the 250 ns after RST_N in which
+   COUNT_RN is released until the first CLK4M edge, so the counter starts
+   asynchronously to CLK12. The ring bench alone runs through at 1e-3 now
+   that the level shifter has no latch (tt, 37 CPU s against 130, codes
+   within 0.2% of 1e-4). A loose tolerance during the search only was also
+   tried: ngspice stops a transient and resumes it (``stop when``,
+   ``resume``), but an ``option reltol`` in between only changes the task,
+   not the running circuit, so the resumed part kept 1e-3 (ring bench,
+   scratch). chip therefore keeps reltol = 1e-4 and trtol = 1.
+
 Trim search and co-simulation
 -----------------------------
 
@@ -351,6 +397,32 @@ Co-simulation that does not load only warns
    on with a warning and a frozen code 16. The path is now given under
    $ROOT, and the chip bench writes no waveform unless DONE rose, so such
    a run fails instead of passing at code 16.
+
+A stopped ring was judged on the previous window's count
+   The edge counters were cleared only by the first CLK12 edge of a window,
+   so a ring that stopped between windows left the last count in place and
+   every later window decided on it. In the logic bench's case
+   ring_stops_between_windows the MSB window counted 78, and the search then
+   drove the code down to 0 where the reference model ends on 15. A ring
+   that stalls at a low code would be pushed further down and stay stopped.
+   The CLK4M side now clears both counters and their synchronisers
+   asynchronously from the end of each window until a cycle before the next
+   one opens, when every counter register already holds its reset value, so
+   the release carries no timing hazard. The clear stays asserted after
+   DONE, which also stops the counters. With the fix all 18 cases of the
+   logic bench pass; the RTL before it failed that one case (logic bench,
+   2026-12-21).
+
+Unused state encodings
+   Verilator stops on CASEINCOMPLETE because the three-bit state register
+   has three unused encodings and no default. The bench passes
+   -Wno-CASEINCOMPLETE and the RTL is unchanged, because an upset into an
+   unused encoding would only stall the search and no case tests for upsets.
+
+First flow timing report unreadable
+   OpenROAD's report_worst_slack prints "worst slack max X" and "worst slack
+   min X". The flow script first looked for "worst slack X" and stopped with
+   an unreadable report, as it should, and now reads both lines.
 
 Crossings
 ---------
@@ -435,15 +507,6 @@ after their redesign.
 
 Open points
 -----------
-
-DAC step at the corners
-   The largest step between adjacent codes is 2.39% at tt, 2.32% at
-   ss_cold and 2.58% at ff_hot (ring bench, 2026-12-21, with the windows
-   mended as above), against the 2.5% of the architecture.
-   The 40-unit offset makes the code 0 to 1 step exactly 2.5% of the
-   current, and the frequency rises slightly faster than the current there.
-   A 44 to 45 unit offset with the stage loads resized for 12 MHz should
-   restore it.
 
 Ring and regulator loads in reg_loop
    reg_loop stands rppd resistors in for the ring and driver load at its
