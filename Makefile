@@ -59,3 +59,14 @@ build/logic/trim_search.vvp: rtl/trim_search.sv benches/trim_search_cosim.sv
 	iverilog -g2012 -s trim_search_cosim -o $@ $^
 
 netlists: build/logic/trim_search.vvp
+
+# Long records through the model, with parameters from one run of the model
+# bench at tt: 2000 mismatch draws of the units and the trim code's range.
+MODEL_CONFIG ?= signoff/maris.toml
+.PHONY: model-sweep
+
+model-sweep: netlists layout
+	signoff sim $(MODEL_CONFIG) model --corner tt --samples 0 --out build/signoff/model_sweep
+	@mkdir -p doc/records
+	PYTHONPATH=python python3 -m maris.model_sweep build/signoff/model_sweep/spec/model/tt \
+	  doc/records/model_sweep.txt --command "make model-sweep MODEL_CONFIG=$(MODEL_CONFIG)"

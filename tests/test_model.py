@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from maris import model, model_bench
+from maris import model, model_bench, model_sweep
 
 PERIOD = 1e-6
 UNIT = 4000.0
@@ -322,3 +322,43 @@ def test_counter_reader_fails_on_a_dead_phase(tmp_path):
     np.savetxt(tmp_path / "edges.txt", data)
     with pytest.raises(model_bench.BenchError, match="edges of Q3"):
         model_bench.counter_parameters(str(tmp_path), PERIOD)
+
+
+# long records
+
+def test_unit_sigma_follows_the_r3_cmc_scaling():
+    kit = {"smm_rsh": 1.5, "smm_w": 0.01, "smm_l": 0.01, "rzspec": 35e-6}
+    sigma, heads = model_sweep.unit_sigma(kit, 1.0, 15.3, 4000.0)
+    assert heads == pytest.approx(70.0)
+    sheet, width, length = 0.015 / math.sqrt(15.3), 0.01 / math.sqrt(15.3), 0.01 / 15.3
+    assert sigma == pytest.approx(3930 / 4000 * math.sqrt(sheet ** 2 + width ** 2 + length ** 2), rel=1e-12)
+    # four times the area halves the sheet term
+    wide, _ = model_sweep.unit_sigma(kit, 2.0, 30.6, 4000.0)
+    assert wide < sigma / 1.9
+
+
+def test_weight_error_takes_the_worst_string_in_either_order():
+    nominal = np.array([1 / 26, 1 / 15, 1 / 13, 1 / 15, 1 / 26])
+    first = nominal * [1.003, 1, 1, 0.999, 1]
+    second = nominal * [1.001, 1, 1, 0.997, 1]
+    assert model_sweep.weight_error_pct(first) == pytest.approx(0.3, rel=1e-9)
+    assert model_sweep.weight_error_pct(second) == pytest.approx(0.3, rel=1e-9)
+    assert model_sweep.weight_error_pct(nominal * [1, 1, 1.002, 1, 1]) == pytest.approx(100 * (1 - 1 / 1.002))
+
+
+def test_kit_mismatch_is_read_and_a_missing_file_fails(tmp_path):
+    kit = model_sweep.kit_rppd_mismatch()
+    assert kit["smm_rsh"] > 0 and kit["smm_w"] > 0 and kit["rzspec"] > 0
+    with pytest.raises(model_sweep.SweepError):
+        model_sweep.kit_rppd_mismatch(str(tmp_path / "absent.lib"))
+    (tmp_path / "other.lib").write_text(".subckt rhigh 1 2 bn\n.ends rhigh\n")
+    with pytest.raises(model_sweep.SweepError):
+        model_sweep.kit_rppd_mismatch(str(tmp_path / "other.lib"))
+
+
+def test_mismatch_sweep_repeats_with_its_seed():
+    parameters = ideal_parameters()
+    first, _ = model_sweep.mismatch_sweep(parameters, 3, 7, 0.005)
+    second, _ = model_sweep.mismatch_sweep(parameters, 3, 7, 0.005)
+    assert np.array_equal(first, second)
+    assert np.all(first > model.thd_dbc(model.evaluate(parameters)["amplitudes"]))

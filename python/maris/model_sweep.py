@@ -1,0 +1,205 @@
+"""Long records through the model: unit-resistor mismatch and the trim range.
+
+    python -m maris.model_sweep RUN_FOLDER RECORD [--draws 2000] [--seed 1]
+
+RUN_FOLDER is a model bench run (it holds model_parameters.json); RECORD is
+the text file written, failures included.
+"""
+
+import argparse
+import datetime
+import json
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from . import model
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+KIT_MISMATCH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice",
+                            "models", "resistors_mod_mismatch.lib")
+NETWORK_SCHEMATIC = os.path.join(ROOT, "xschem", "rnet.sch")
+
+THD_LIMIT_DBC = -50.0
+MISMATCH_LIMIT_DBC = -45.0
+WEIGHT_LIMIT_PCT = 0.45
+CI_SAMPLES = 30
+RING_TT_HZ = 12e6
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+# unit mismatch from the kit
+
+def kit_rppd_mismatch(path=KIT_MISMATCH):
+    """smm_rsh (% um), smm_w and smm_l (um^1.5) and the head resistance coefficient of rppd."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SweepError(f"cannot read the kit's mismatch models {path}: {error.strerror}") from None
+    match = re.search(r"^\.subckt\s+rppd\b(.*?)^\.ends\s+rppd", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise SweepError(f"{path}: no rppd subcircuit")
+    body = match.group(1)
+    values = {}
+    for name in ("smm_rsh", "smm_w", "smm_l", "rzspec"):
+        found = re.search(rf"\b{name}\s*=\s*([-+0-9.eE]+)", body)
+        if not found:
+            raise SweepError(f"{path}: rppd has no {name}")
+        values[name] = float(found.group(1))
+    return values
+
+
+def unit_geometry(path=NETWORK_SCHEMATIC):
+    """Width and length of the network's unit, in um, from its schematic."""
+    with open(path) as handle:
+        text = handle.read()
+    sizes = set(re.findall(r"\{[^}]*model=rppd[^}]*\}", text))
+    found = {(re.search(r"\bw=([-+0-9.eE]+)", s).group(1), re.search(r"\bl=([-+0-9.eE]+)", s).group(1))
+             for s in sizes}
+    if len(found) != 1:
+        raise SweepError(f"{path}: units of more than one size: {sorted(found)}")
+    width, length = found.pop()
+    return float(width) * 1e6, float(length) * 1e6
+
+
+def unit_sigma(kit, width_um, length_um, unit_ohm):
+    """Relative standard deviation of one unit's resistance.
+
+    R3-CMC draws rsh with smm_rsh / sqrt(w l) percent, w with smm_w / sqrt(l)
+    and l with smm_l / sqrt(w). Only the body varies; the two heads
+    (rzspec / w each) do not.
+    """
+    sheet = kit["smm_rsh"] / 100 / math.sqrt(width_um * length_um)
+    width = kit["smm_w"] / math.sqrt(length_um) / width_um
+    length = kit["smm_l"] / math.sqrt(width_um) / length_um
+    heads = 2 * kit["rzspec"] / (width_um * 1e-6)
+    body = 1 - heads / unit_ohm
+    return body * math.sqrt(sheet ** 2 + width ** 2 + length ** 2), heads
+
+
+def weight_error_pct(conductance):
+    """Largest error of a string's conductance against the 13-unit string, over 13:15:26."""
+    conductance = np.asarray(conductance)
+    ratio = conductance / conductance[..., 2:3] * np.array(model.UNITS) / 13
+    return 100 * np.max(np.abs(ratio - 1)[..., [0, 1, 3, 4]], axis=-1)
+
+
+def mismatch_sweep(parameters, draws, seed, sigma):
+    """THD and weight error of each draw of the 95 units."""
+    measured = np.array(parameters["network"]["conductance_high_s"])
+    generator = np.random.default_rng(seed)
+    thd, weights = [], []
+    for _ in range(draws):
+        conductance = []
+        for units, nominal in zip(model.UNITS, measured):
+            spread = 1 + sigma * generator.standard_normal(units)
+            conductance.append(nominal * units / spread.sum())
+        thd.append(model.thd_dbc(model.evaluate(parameters, conductance_high=conductance)["amplitudes"]))
+        weights.append(weight_error_pct(conductance))
+    return np.array(thd), np.array(weights)
+
+
+def trim_sweep(parameters):
+    """Harmonics in dBc and amplitude at f0 = f_ring / 12 for codes 0 to 31."""
+    rows = []
+    for code in range(32):
+        f0 = RING_TT_HZ * (0.72 + 0.018 * code) / 12
+        amplitudes = model.evaluate(parameters, period=1 / f0)["amplitudes"]
+        levels = 20 * np.log10(amplitudes[1:] / amplitudes[0])
+        rows.append((code, f0, model.thd_dbc(amplitudes), levels, 2e3 * amplitudes[0]))
+    return rows
+
+
+# record
+
+def percentile_row(values):
+    return "  ".join(f"{np.percentile(values, q):8.2f}" for q in (0, 50, 90, 99, 100))
+
+
+def write_record(path, source, parameters, kit, geometry, sigma, heads, unit_ohm, draws, seed,
+                 thd, weights, trim, command):
+    nominal = model.thd_dbc(model.evaluate(parameters)["amplitudes"])
+    blocks = thd[:len(thd) // CI_SAMPLES * CI_SAMPLES].reshape(-1, CI_SAMPLES).max(axis=1)
+    failing_draws = np.nonzero(thd > MISMATCH_LIMIT_DBC)[0]
+    over_weight = np.nonzero(weights > WEIGHT_LIMIT_PCT)[0]
+    failing_codes = [row for row in trim if row[2] > THD_LIMIT_DBC]
+    today = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    lines = [
+        f"Made by `{command}` on {today}, from the model parameters of {source} (corner {parameters.get('corner', '?')}).",
+        "",
+        "Model figures only: the parameters come from one set of block runs, and every line below is the model.",
+        "",
+        f"Nominal model THD: {nominal:.2f} dBc",
+        "",
+        "Unit mismatch",
+        "-------------",
+        "",
+        f"Unit {geometry[0]:g} um x {geometry[1]:g} um, {unit_ohm:.1f} Ohm from the 13-unit string's conductance, "
+        f"{heads:.0f} Ohm of it in the heads.",
+        f"Kit mismatch (read from {os.path.basename(KIT_MISMATCH)}, rppd): smm_rsh {kit['smm_rsh']} % um, "
+        f"smm_w {kit['smm_w']} um^1.5, smm_l {kit['smm_l']} um^1.5, so sigma(R)/R = {100 * sigma:.3f}% a unit.",
+        f"{draws} draws of all 95 units, numpy default_rng seed {seed}.",
+        "",
+        "figure                        min    median       p90       p99       max",
+        f"THD, dBc               {percentile_row(thd)}",
+        f"weight error, %        {percentile_row(weights)}",
+        f"worst THD of {CI_SAMPLES}, dBc    {percentile_row(blocks)}   ({len(blocks)} blocks of {CI_SAMPLES} draws)",
+        "",
+        f"Draws worse than {MISMATCH_LIMIT_DBC:g} dBc (thd_mismatch): {len(failing_draws)} of {draws}",
+    ]
+    lines += [f"  draw {index}: {thd[index]:.2f} dBc, weight error {weights[index]:.3f}%" for index in failing_draws]
+    lines += [
+        f"Draws worse than {THD_LIMIT_DBC:g} dBc: {int(np.sum(thd > THD_LIMIT_DBC))} of {draws}",
+        f"Draws with a weight error over {WEIGHT_LIMIT_PCT}% (rnet weights row): {len(over_weight)} of {draws}",
+        "",
+        "Trim range",
+        "----------",
+        "",
+        f"f0 = {RING_TT_HZ / 1e6:g} MHz x (0.72 + 0.018 code) / 12, the block runs' edges kept in seconds.",
+        "",
+        "code   f0 MHz  THD dBc   HD2    HD3    HD5    HD7    HD9   HD11   HD13   mVpp",
+    ]
+    for code, f0, value, levels, amplitude in trim:
+        picked = "".join(f"{levels[order - 2]:7.1f}" for order in (2, 3, 5, 7, 9, 11, 13))
+        lines.append(f"{code:4d}  {f0 / 1e6:7.4f}  {value:7.2f}{picked}  {amplitude:5.1f}")
+    lines += ["", f"Codes worse than {THD_LIMIT_DBC:g} dBc: {len(failing_codes)} of 32"]
+    lines += [f"  code {row[0]}: {row[2]:.2f} dBc at {row[1] / 1e6:.4f} MHz" for row in failing_codes]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="maris.model_sweep")
+    parser.add_argument("run", help="model bench run folder holding model_parameters.json")
+    parser.add_argument("record")
+    parser.add_argument("--draws", type=int, default=2000)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--command", default="make model-sweep")
+    args = parser.parse_args(argv)
+    try:
+        parameters = model.load_parameters(os.path.join(args.run, "model_parameters.json"))
+        kit = kit_rppd_mismatch()
+        geometry = unit_geometry()
+        unit_ohm = 1 / (13 * parameters["network"]["conductance_high_s"][2])
+        sigma, heads = unit_sigma(kit, *geometry, unit_ohm)
+        thd, weights = mismatch_sweep(parameters, args.draws, args.seed, sigma)
+        trim = trim_sweep(parameters)
+    except (model.ParameterError, SweepError, OSError) as error:
+        print(f"maris.model_sweep: {error}", file=sys.stderr)
+        return 1
+    source = os.path.relpath(os.path.abspath(args.run), ROOT)
+    write_record(args.record, source, parameters, kit, geometry, sigma, heads, unit_ohm, args.draws, args.seed,
+                 thd, weights, trim, args.command)
+    print(f"wrote {args.record}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
