@@ -416,6 +416,12 @@ def main(argv=None):
     for name, cost in costs.items():
         print(f"{name}: " + ", ".join(f"{key} {value:g}" for key, value in cost.items()))
     print(f"cpu_s = {usage.ru_utime - usage_start.ru_utime + usage.ru_stime - usage_start.ru_stime:.1f}")
+    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        print(f"maris.model_bench: no finite value for {', '.join(bad)}", file=sys.stderr)
+        return 1
+    print("noise figures are estimates from .noise at the mean operating point, 10 kHz to 100 MHz, "
+          "because ngspice has no periodic noise analysis")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0
@@ -482,11 +488,12 @@ def bench(folder, environment):
     for order, level, measured in zip(model.HARMONICS[1:], amplitudes[1:], hc_amplitudes[1:]):
         figures[f"model_hd{order}_dbc"] = spectrum.dbc(level, amplitudes[0])
         figures[f"transistor_hd{order}_dbc"] = spectrum.dbc(measured, hc_amplitudes[0])
+    # noise, estimated from .noise at the mean operating point
     figures.update({
-        "model_noise_uvrms": noise["noise_uvrms"],
-        "model_network_noise_uvrms": noise["network_noise_uvrms"],
-        "model_snr_db": noise["snr_db"],
-        "model_noise_thd_dbc": noise["noise_thd_dbc"],
+        "model_noise_estimate_uvrms": noise["noise_uvrms"],
+        "model_network_noise_estimate_uvrms": noise["network_noise_uvrms"],
+        "model_snr_estimate_db": noise["snr_db"],
+        "model_noise_thd_estimate_dbc": noise["noise_thd_dbc"],
         "model_lowpass_shape_error_db": shape_error,
         "model_vreg_ripple_mvpp": 1e3 * np.ptp(model.waveform(result["ripple"])),
     })
