@@ -414,7 +414,8 @@ def main(argv=None):
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name, cost in costs.items():
-        print(f"{name}: " + ", ".join(f"{key} {value:g}" for key, value in cost.items()))
+        if cost:
+            print(f"{name}: " + ", ".join(f"{key} {value:g}" for key, value in cost.items()))
     print(f"cpu_s = {usage.ru_utime - usage_start.ru_utime + usage.ru_stime - usage_start.ru_stime:.1f}")
     bad = [name for name, value in figures.items() if not math.isfinite(value)]
     if bad:
