@@ -212,6 +212,7 @@ def test_garbled_parameter_file_fails(tmp_path):
     (lambda p: p["amplifier"].__setitem__("gbw_hz", float("nan")), "nan"),
     (lambda p: p["lowpass"].__setitem__("XR2", "forty"), "numeric"),
     (lambda p: p["network"].__setitem__("conductance_high_s", [1e-5, 0, 1e-5, 1e-5, 1e-5]), "positive"),
+    (lambda p: p["regulator"].__setitem__("frequency_hz", [1e9, 1e3]), "rise"),
 ])
 def test_damaged_parameters_fail(tmp_path, damage, message):
     parameters = copy.deepcopy(ideal_parameters())

@@ -77,6 +77,10 @@ def check_parameters(parameters):
             grid = _check_value(parameters[group], f"{group}.{name}", shape, grid)
     if parameters["period_s"] <= 0:
         raise ParameterError("period_s must be positive")
+    for group in ("network", "regulator", "noise"):
+        frequency = np.asarray(parameters[group]["frequency_hz"], dtype=float)
+        if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+            raise ParameterError(f"{group}.frequency_hz must rise from above zero")
     for name in ("conductance_high_s", "conductance_low_s"):
         if min(parameters["network"][name]) <= 0:
             raise ParameterError(f"network.{name} must be positive")
