@@ -363,3 +363,18 @@ def test_mismatch_sweep_repeats_with_its_seed():
     second, _ = model_sweep.mismatch_sweep(parameters, 3, 7, 0.005)
     assert np.array_equal(first, second)
     assert np.all(first > model.thd_dbc(model.evaluate(parameters)["amplitudes"]))
+
+
+def test_parameter_figures_read_a_known_delay_and_duty():
+    parameters = ideal_parameters()
+    parameters["network"]["response_re"] = [[1.0, 1.0]] * 5
+    lag = 2 * math.pi * 1e6 * 1e-9
+    parameters["network"]["frequency_hz"] = [1e3, 1e6, 1e9]
+    parameters["network"]["response_re"] = [[1.0, 1.0, 1.0]] * 5
+    parameters["network"]["response_im"] = [[0.0, -lag, -1000 * lag]] + [[0.0, 0.0, 0.0]] * 4
+    parameters["network"]["node_re"] = [parameters["network"]["node_re"][0]] * 3
+    parameters["network"]["node_im"] = [0.0] * 3
+    parameters["counter"]["duty_error_s"] = [30e-12] * 5
+    figures = model_bench.parameter_figures(parameters)
+    assert figures["model_string_delay_spread_ps"] == pytest.approx(1000, rel=1e-9)
+    assert figures["model_common_duty_error_ps"] == pytest.approx(-30, rel=1e-9)

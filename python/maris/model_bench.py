@@ -398,6 +398,26 @@ def lowpass_error_db(parameters, measured, period):
     return float(np.max(np.abs(errors - errors[0]))), float(errors[0])
 
 
+def parameter_figures(parameters):
+    """A few of the block runs' parameters, for the record."""
+    phase, duty, own = model.timing_errors(parameters)
+    f0 = 1 / parameters["period_s"]
+    response = model.interpolate(parameters, "network", "response_im", [f0])[:, 0]
+    delay = -response / (2 * math.pi * f0)
+    zout = model.interpolate(parameters, "regulator", "zout_re", [2 * f0])[0] \
+        + 1j * model.interpolate(parameters, "regulator", "zout_im", [2 * f0])[0]
+    amplifier = parameters["amplifier"]
+    return {
+        "model_common_duty_error_ps": duty * 1e12,
+        "model_worst_phase_error_ps": float(np.max(np.abs(phase))) * 1e12,
+        "model_worst_own_duty_error_ps": float(np.max(np.abs(own))) * 1e12,
+        "model_string_delay_spread_ps": float(delay.max() - delay.min()) * 1e12,
+        "model_zout_2f0_ohm": abs(zout),
+        "model_amplifier_gain_db": 20 * math.log10(amplifier["gain_dc"]),
+        "model_amplifier_gbw_mhz": amplifier["gbw_hz"] / 1e6,
+    }
+
+
 def main(argv=None):
     try:
         environment = {name: os.environ[name] for name in
@@ -489,6 +509,8 @@ def bench(folder, environment):
     for order, level, measured in zip(model.HARMONICS[1:], amplitudes[1:], hc_amplitudes[1:]):
         figures[f"model_hd{order}_dbc"] = spectrum.dbc(level, amplitudes[0])
         figures[f"transistor_hd{order}_dbc"] = spectrum.dbc(measured, hc_amplitudes[0])
+    figures.update(parameter_figures(parameters))
+
     # noise, estimated from .noise at the mean operating point
     figures.update({
         "model_noise_estimate_uvrms": noise["noise_uvrms"],
