@@ -21,6 +21,9 @@ DECKS = os.path.join(ROOT, "benches", "model")
 HC_DECK = os.path.join(ROOT, "benches", "hc.sp")
 LOWPASS = os.path.join(ROOT, "spice", "lpf.spice")
 
+# periods at the end of the hc record over which the hc bench takes THD (its post, --periods)
+HC_PERIODS = 4
+
 # lines of hc that the counter deck shares, by element name
 HC_SOURCE = ("vsup", "rsup", "cbyp", "vrefs", "rref", "vclk", "rclk", "vmark", "rmark",
              "vrst", "rrst", "xbias", "xspare", "xldo", "xcount", "xdrivers")
@@ -482,7 +485,7 @@ def bench(folder, environment):
     # model
     result = model.evaluate(parameters)
     amplitudes = result["amplitudes"]
-    noise = model.noise_figures(parameters, amplitudes[0], measure.PERIODS * period)
+    noise = model.noise_figures(parameters, amplitudes[0], HC_PERIODS * period)
     shape_error, _ = lowpass_error_db(parameters, response, period)
 
     # transistors: the hc deck as it stands, measured as hc's post does
@@ -492,9 +495,9 @@ def bench(folder, environment):
         handle.write(hc_deck(environment))
     costs["hc"] = run(hc_folder, "hc")
     time, value = spectrum.read_waveform(os.path.join(hc_folder, "out.txt"))
-    transistors = measure.analyse(time, value, 1 / period, None, measure.PERIODS)
+    transistors = measure.analyse(time, value, 1 / period, None, HC_PERIODS)
     hc_amplitudes = spectrum.harmonic_amplitudes(
-        *spectrum.last_periods(time, value, 1 / period, measure.PERIODS), 1 / period)
+        *spectrum.last_periods(time, value, 1 / period, HC_PERIODS), 1 / period)
 
     model_thd = model.thd_dbc(amplitudes)
     figures = {

@@ -27,7 +27,9 @@ THD_LIMIT_DBC = -50.0
 MISMATCH_LIMIT_DBC = -45.0
 WEIGHT_LIMIT_PCT = 0.45
 CI_SAMPLES = 30
-RING_TT_HZ = 12e6
+# ring at code 16 at tt (ring bench) and the DAC's 44-unit offset
+RING_CODE16_HZ = 12.51e6
+DAC_OFFSET_UNITS = 44
 
 
 class SweepError(RuntimeError):
@@ -110,7 +112,7 @@ def trim_sweep(parameters):
     """Harmonics in dBc and amplitude at f0 = f_ring / 12 for codes 0 to 31."""
     rows = []
     for code in range(32):
-        f0 = RING_TT_HZ * (0.72 + 0.018 * code) / 12
+        f0 = RING_CODE16_HZ * (DAC_OFFSET_UNITS + code) / (DAC_OFFSET_UNITS + 16) / 12
         amplitudes = model.evaluate(parameters, period=1 / f0)["amplitudes"]
         levels = 20 * np.log10(amplitudes[1:] / amplitudes[0])
         rows.append((code, f0, model.thd_dbc(amplitudes), levels, 2e3 * amplitudes[0]))
@@ -162,7 +164,7 @@ def write_record(path, source, parameters, kit, geometry, sigma, heads, unit_ohm
         "Trim range",
         "----------",
         "",
-        f"f0 = {RING_TT_HZ / 1e6:g} MHz x (0.72 + 0.018 code) / 12, the block runs' edges kept in seconds.",
+        f"f0 = {RING_CODE16_HZ / 1e6:g} MHz x ({DAC_OFFSET_UNITS} + code) / {DAC_OFFSET_UNITS + 16} / 12, the block runs' edges kept in seconds.",
         "",
         "code   f0 MHz  THD dBc   HD2    HD3    HD5    HD7    HD9   HD11   HD13   mVpp",
     ]
