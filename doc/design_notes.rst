@@ -188,13 +188,14 @@ DAC step above 2.5% with ff transistors
    2026-12-21). With ff transistors f(0) sits below the straight line
    through codes 16 and 31 (0.704 of code 16 at ff, 85 C, 1.08 V, against
    0.714 for a frequency in proportion to the current), so the first step
-   is the largest. The
-   offset is now 44 units, and the stage loads grew from 3.8 and 7.5 um to
+   is the largest. The offset is now 44 units, and the stage loads grew from 3.8 and 7.5 um to
    3.9 and 7.7 um. The loads were sized so that the slow end gains margin
    rather than the tt code staying at 16: code 16 now runs at 12.51 MHz at
    tt, and the search ends near code 13 at tt, 27 at ss_cold and 11 at
-   ff_hot. A first try with loads of 4.0 and 8.0 um kept 12.08 MHz at tt
-   but would have moved ss_cold to code 30. The ring bench now also runs
+   ff_hot. A first try with loads of 4.0 and 8.0 um kept 12.08 MHz at tt.
+   It was not run at ss_cold, but scaled by the ratio of the two tt runs
+   its code 29 would have run at about 11.9 MHz there, and the slow corner
+   would have needed code 30. The ring bench now also runs
    codes 2 and 29, and three rows hold the result at every corner: the
    largest step of 0 to 2, 15 to 16 and 29 to 31 at 2.5% or less, code 2
    below 12 MHz and code 29 above it. Largest step 2.16, 2.11 and 2.34% and
@@ -423,6 +424,79 @@ First flow timing report unreadable
    OpenROAD's report_worst_slack prints "worst slack max X" and "worst slack
    min X". The flow script first looked for "worst slack X" and stopped with
    an unreadable report, as it should, and now reads both lines.
+
+Model of the harmonic-cancellation path
+---------------------------------------
+
+The model (python/maris/model.py) works harmonic by harmonic. Each driver
+output is a pulse between VSS and VREG with its own edges, delays and duty
+cycle, each string has its measured conductance, its distributed RC response
+and its driver's on-resistance, the regulator's output impedance acts on the
+network's current (the ripple it leaves on VREG multiplies every phase that
+is high, solved by convolution), and the lowpass is a nodal solve of its
+measured parts around an amplifier of finite gain and GBW. The model bench
+(python/maris/model_bench.py) takes every parameter from short block decks
+in benches/model at the corner (counter and drivers from hc's own sources,
+rnet at DC and AC, ldo output impedance, amplifier gain, lowpass response
+and .noise), then runs benches/hc.sp as it stands and compares the two.
+
+Model HD2 4.4 dB low
+   The first model gave -64.21 dBc (HD2 -69.27) against hc's -62.13 dBc
+   (HD2 -64.86), while every other harmonic agreed within 0.6 dB. The
+   missing term was the amplifier's own HD2, -72.8 dBc with a pure sine,
+   which adds nearly in phase to the HD2 from the regulator's output
+   impedance. The lowpass deck now takes each harmonic with its phase, and
+   the model adds c_k = D_k c_1^k at OUT. That gave -62.40 dBc against
+   -62.13 (model bench at tt with the 12 us hc, 2026-12-21), with no fitted
+   factor.
+
+Where the THD comes from
+   With one term removed at a time (model, parameters of the block runs at
+   each corner, 12 us hc, 2026-12-21), HD3 comes from the strings' RC delays
+   (-68.3, -72.5 and -64.2 dBc at tt, ss_cold and ff_hot, against -86.6,
+   -95.0 and -81.5 without them) and HD2 from the regulator's output
+   impedance and the amplifier together (-65.2 dBc at tt; -73.6 without
+   Z_out, -69.3 without the amplifier's distortion). The counter and driver
+   timing errors move THD by about 0.2 dB. The extracted strings' delays are
+   1.21 to 1.26 ns for the 26-unit strings, 0.37 to 0.38 ns for the 15-unit
+   ones and 0.31 ns for the 13-unit one, a spread of 0.95 ns against the
+   0.7 ns of the THD budget. At ff_hot HD2 (-63.2 dBc), HD3 (-64.2) and
+   HD11 (-64.8, from the lowpass with bcs passives) together make the
+   -58.6 dBc of the drawn core, against the -60 dBc aimed at.
+
+Short AC tables and slow operating points
+   The model keeps 48 harmonics in the products with the VREG ripple, so it
+   refused AC tables that ended at 30 MHz, and the rnet and ldo decks now
+   sweep to 100 MHz. The amp deck took 49 CPU s without KLU, about 6 s per
+   operating point of the extracted network, so it is split into gain and
+   parts with KLU and noise without it (KLU breaks .noise).
+
+Control-section traps in the block decks
+   ``print -i(vp1) -i(vp2)`` is read as one expression, ``wrdata`` inside a
+   ``foreach`` loses the loop index (the loop is unrolled), and the spectrum
+   of a second noise run is plot noise3, not noise1. The counter reader
+   could take phase centres a whole period apart, which its synthetic test
+   caught, and the centres are now folded against Q3's.
+
+Noise is an estimate
+   ngspice has no periodic noise analysis and its devices are silent in
+   transient, so the bench estimates noise from .noise of the amplifier in
+   the filter and of the network: 365 uVrms at OUT from 10 kHz to 100 MHz,
+   9.1 uVrms of it from the network, which would add about -67.7 dBc in an
+   8-period fit (tt, 2026-12-21). The drivers' switching current on VREG,
+   the noise of the on-resistances and the amplifier's output resistance are
+   not in the model. The last leaves the model's lowpass 0.6 to 0.9 dB low
+   at 11 and 13 MHz, which explains most of its HD11 and HD13 error.
+
+Weights row passes on its seeds only
+   In 2000 model draws of the 95 units with the kit's rppd mismatch (0.457%
+   a unit, from the statistical model; 0.459% measured over 1,200 units in a
+   scratch deck at three seeds) 40 draws give a weight error above the
+   0.45% of rnet's weights row, and 29 of 66 blocks of 30 draws hold one.
+   The row's 30 fixed seeds give 0.412% at worst. Such a draw costs only a
+   few tenths of a dB of THD (worst of 2000 draws -61.73 dBc), so the row's
+   limit is tighter than the THD needs, and it stays as it is
+   (doc/records/model_sweep.txt).
 
 Crossings
 ---------

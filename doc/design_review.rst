@@ -3,8 +3,10 @@ Design review
 
 The architecture was reviewed before design work against the specification
 alone, by working concrete failing cases through it by hand. A second reading
-of the architecture added rows 9 and 10, and a review of the changes made to
-cut the whole-circuit run time added rows 11 to 13. Each row gives
+of the architecture added rows 9 and 10, a review of the changes made to
+cut the whole-circuit run time added rows 11 to 13, and a review of the DAC
+offset, the counter clear in the trim logic and the shorter hc bench added
+rows 14 and 15. Each row gives
 the case, how badly it hurts, what the design does about it and the bench,
 test or run that covers it today. A row whose cover does not exist yet says
 so, together with the part that will provide it.
@@ -136,3 +138,46 @@ so, together with the part that will provide it.
        1.5 us or less by a row of the project's own.
      - The settle_fast row at every corner, and chip's reset_after_settle
        row.
+   * - 14
+     - The edge counters as the change described them are cleared only
+       between windows and after DONE. A reset in the middle of a window at
+       ss_cold would leave about 11 edges, the restarted MSB window would
+       read 62 + 11 = 73, clear the MSB, and the search would end at code 16
+       with OUT at 0.863 MHz (-13.7%).
+     - Blocks frequency, as written
+     - None needed in the RTL, which the description left out: the counters'
+       reset is RST_N and the clear together (counter_rst_n = rst_n and not
+       clear), so they are cleared while RST_N is low, and they count only
+       while a window's synchronised enable is high, so they hold zero
+       through the initial wait.
+     - The logic bench's reset_mid_window case (RST_N in the third window,
+       final code checked against the reference model) and the Icarus reset
+       test (reset_unknowns).
+   * - 15
+     - The description did not say on which CLK4M edge the clear starts. If
+       it starts on the edge that closes the window, the synchronisers' last
+       edges are lost and an exact 12 MHz ring reads 68 (the search lands
+       4.4 to 6% fast), and if the decision comes after the clear, every
+       count reads 0 and the code ends at 31 (+27%).
+     - Blocks frequency, as written
+     - The RTL decides and sets the clear on one edge, the second drain
+       cycle, two CLK4M cycles (500 ns) after the enable falls, when the last
+       synchronised edge (two CLK12 periods, 193 ns at the slowest code
+       visited) is in.
+     - The logic bench's exact-count cases: msb_exact_72 reads 72 edges from
+       an exact 12 MHz ring in the MSB window, and the cases at 71 and 73
+       check the count that each window reached, not only the reference
+       model's agreement.
+
+The same review checked and found sound: the frequency budget with the new
+codes (worst chosen-code error 2.83% with 0.5% for settling and supply, the
+steps at the landing codes 1.2 to 1.9%), two spare codes at each end at every
+corner and crossing (the top end binds at ss_cold, where code 29 runs 2.8%
+above 12 MHz), the 25 MHz constraint on CLK12 (16.26 MHz at most, ff_hot at
+code 31), the clear's release while the counters hold their reset value, and
+the coherence and settling of hc's 5 to 9 us window. It noted that the ring
+frequency's mismatch had no run: at ss_cold a downward shift of 2.7% would
+use up the upper spare codes and one of 8.7% would fail the frequency row.
+The ring bench's mismatch run at tt (design notes, "Ring frequency under
+mismatch") answers it.
+
