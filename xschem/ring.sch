@@ -87,25 +87,26 @@ for equal drive} 2700 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 260 0 0 {name=MNS5 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NMOS starve source, 1:1
 copy of the diode} 2700 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 260 0 0 {name=MCN[4] l=1u w=3.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 260 0 0 {name=MCN[4] l=1u w=3.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stage loads are gate capacitors,
 not MIM. Their charge over a
 swing falls as Vth rises, which
 offsets the slow corners. Sized for
-12.5 MHz at code 16 at tt, so the
-slowest corner trims near code 27.} 435 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 260 0 0 {name=MCN[3] l=1u w=3.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 260 0 0 {name=MCN[2] l=1u w=3.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2350 260 0 0 {name=MCN[1] l=1u w=3.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 260 0 0 {name=MCN[0] l=1u w=3.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=MCP[4] l=1u w=7.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+13.2 MHz at code 16 at tt, so code 29
+stays 8% above 12 MHz at ss_cold,
+about four sigma of ring mismatch.} 435 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 260 0 0 {name=MCN[3] l=1u w=3.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 260 0 0 {name=MCN[2] l=1u w=3.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2350 260 0 0 {name=MCN[1] l=1u w=3.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 260 0 0 {name=MCN[0] l=1u w=3.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=MCP[4] l=1u w=7.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {PMOS half of the load,
 about twice the NMOS area
 for equal charge} 435 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -250 0 0 {name=MCP[3] l=1u w=7.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -250 0 0 {name=MCP[2] l=1u w=7.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -250 0 0 {name=MCP[1] l=1u w=7.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -250 0 0 {name=MCP[0] l=1u w=7.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -250 0 0 {name=MCP[3] l=1u w=7.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -250 0 0 {name=MCP[2] l=1u w=7.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -250 0 0 {name=MCP[1] l=1u w=7.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -250 0 0 {name=MCP[0] l=1u w=7.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3250 -130 0 0 {name=MPB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {output buffer, a small
 load on the last stage} 3290 -270 0 0 0.2 0.2 {}
