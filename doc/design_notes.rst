@@ -188,21 +188,33 @@ DAC step above 2.5% with ff transistors
    2026-12-21). With ff transistors f(0) sits below the straight line
    through codes 16 and 31 (0.704 of code 16 at ff, 85 C, 1.08 V, against
    0.714 for a frequency in proportion to the current), so the first step
-   is the largest. The offset is now 44 units, and the stage loads grew from 3.8 and 7.5 um to
-   3.9 and 7.7 um. The loads were sized so that the slow end gains margin
-   rather than the tt code staying at 16: code 16 now runs at 12.51 MHz at
-   tt, and the search ends near code 13 at tt, 27 at ss_cold and 11 at
-   ff_hot. A first try with loads of 4.0 and 8.0 um kept 12.08 MHz at tt.
-   It was not run at ss_cold, but scaled by the ratio of the two tt runs
-   its code 29 would have run at about 11.9 MHz there, and the slow corner
-   would have needed code 30. The ring bench now also runs
+   is the largest. The offset is now 44 units. The ring bench now also runs
    codes 2 and 29, and three rows hold the result at every corner: the
    largest step of 0 to 2, 15 to 16 and 29 to 31 at 2.5% or less, code 2
-   below 12 MHz and code 29 above it. Largest step 2.16, 2.11 and 2.34% and
-   code 29 at 14.94, 12.34 and 15.88 MHz (tt, ss_cold, ff_hot), and at the
-   four crossings a step of 2.35% or less, code 29 at 12.69 MHz or more and
-   code 2 at 9.95 MHz or less (ring, 2026-12-21, scratch configuration with
-   the same netlists).
+   below 12 MHz and code 29 above it. The stage loads were then sized
+   twice. Loads of 4.0 and 8.0 um kept 12.08 MHz at code 16 at tt, but
+   scaled by the ratio of the runs below, code 29 at ss_cold would have run
+   at about 11.9 MHz (not run). Loads of 3.9 and 7.7 um gave 12.51 MHz at
+   tt and 12.34 MHz at code 29 at ss_cold, only 2.8% above the target,
+   which the ring's mismatch (below) can use up.
+
+Ring frequency under mismatch
+   Ten fixed-seed mismatch samples of the ring bench at tt with the
+   3.9 and 7.7 um loads spread code 16 from 11.90 to 12.75 MHz, a sigma of
+   2.2% (0.273 MHz), while the largest step stayed at 2.11 to 2.23% (ring,
+   --samples 10, 2026-12-21). At ss_cold a shift of 2.8% would have used up
+   the two spare codes at the top. The loads are now 3.7 and 7.3 um, which
+   puts code 16 at 13.24 MHz at tt and code 29 at 13.03 MHz at ss_cold,
+   8.5% above 12 MHz, about four sigma. Code 2 stays at 10.49 MHz or less
+   (ff_hot), 12.6% below it. The search then ends near code 11 at tt, 23 at
+   ss_cold and 9 at ff_hot. Largest step 2.17, 2.11 and 2.37% (tt,
+   ss_cold, ff_hot), and at the four crossings 2.37% or less, with code 29
+   at 13.40 MHz or more and code 2 at 10.24 MHz or less (ring, main
+   configuration and a scratch configuration of the crossings,
+   2026-12-21). Ten mismatch samples at tt with these loads gave 12.58 to
+   13.49 MHz at code 16, again a sigma of 2.2%, and a largest step of 2.11
+   to 2.23%. The cost is the untrimmed frequency without CLK4M, 1.103
+   MHz at tt, which no row covers.
 
 iref loop cannot be opened at its ports
    A small rppd (RTEST) sits between the resistor node and the amplifier

@@ -28,7 +28,7 @@ MISMATCH_LIMIT_DBC = -45.0
 WEIGHT_LIMIT_PCT = 0.45
 CI_SAMPLES = 30
 # ring at code 16 at tt (ring bench) and the DAC's 44-unit offset
-RING_CODE16_HZ = 12.51e6
+RING_CODE16_HZ = 13.24e6
 DAC_OFFSET_UNITS = 44
 
 
