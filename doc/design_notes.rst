@@ -359,7 +359,21 @@ Whole-circuit run still twice its aim
    tried: ngspice stops a transient and resumes it (``stop when``,
    ``resume``), but an ``option reltol`` in between only changes the task,
    not the running circuit, so the resumed part kept 1e-3 (ring bench,
-   scratch). chip therefore keeps reltol = 1e-4 and trtol = 1.
+   scratch). xtrtol = 3 stopped at 5.20 us, in the same 250 ns after RST_N.
+   xtrtol = 2 ran a whole run at tt with the 3.9 and 7.7 um ring loads in
+   636,150 iterations against 759,981 for trtol = 1 in the CI run, with
+   trim code 13, THD -63.01 dBc and a frequency error of 0.68%, but a run
+   on the machine as loaded as CI's still took 3,353 CPU s, and no other
+   corner was run with it. chip therefore keeps reltol = 1e-4 and
+   trtol = 1. Both stops inside the 250 ns burst point at the counter's
+   reset being released asynchronously to CLK12, where a flip-flop can sit
+   near its metastable point. A release of COUNT_RN synchronised to CLK12
+   would take that event out of the run and is the next change to try.
+
+   In the CI run of 2026-12-21 with the final ring loads and the hc bench
+   at 9 us, chip took 3,914, 4,157 and 3,853 CPU s at tt, ss_cold and
+   ff_hot (750,632, 809,420 and 743,767 iterations), the whole run 75
+   minutes of wall time and 291 CPU minutes on 8 cores.
 
 Trim search and co-simulation
 -----------------------------

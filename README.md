@@ -41,81 +41,35 @@ and keeps the one nearer 12 MHz. DONE rises 25.5 us after reset and the code
 then holds. From the first CLK4M edge after reset until DONE the logic holds
 the counter in reset, so only the ring, the DAC and the logic switch while the
 ring is counted, and the sine starts at the trimmed frequency. Without CLK4M
-the hold never starts: the DAC stays at code 16, the counter runs and DONE
-stays low. The RST_N rule matters: a search started while bias, iref and VREG
+the hold never starts: the DAC stays at code 16 (1.103 MHz at tt, untrimmed),
+the counter runs and DONE stays low. The RST_N rule matters: a search started while bias, iref and VREG
 are still settling counts a slow ring and can lock a code far too fast.
 
 ## Results
 
 The drivers and the resistor network are drawn and extracted; every other
-block is simulated from its schematic. The rows come from `bash .ci/run` in a
-fresh clone of commit 5a4b3e3 with an empty HOME on 2026-12-21 (8 cores),
-which ended SIGNOFF OPEN after 59 minutes of wall time against the
-specification's 30-minute aim. The commits after it change documents, the
-pending list's wording and a comment in hc, and move the corners of the two
-drawn cells' configurations into one shared file, after which both
-configurations were run again with the same figures and SIGNOFF PASS. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
--20 C, rppd and MIM wcs) and ff_hot (ff, 1.32 V, 85 C, rppd and MIM bcs).
+block is simulated from its schematic. The datasheet (doc/datasheet.rst)
+has the results table at every corner, with hc on the schematics and on the
+extracted core side by side, the start-up and trim sequence, the integration
+rules and the main curves. Its figures come from `bash .ci/run` in a fresh
+clone of commit 7ee678d with an empty HOME on 2026-12-21 (8 cores), which
+ended SIGNOFF PASS on all three configurations (drivers, rnet and
+maris, with its three planted faults caught) after 75 minutes of wall time. In short, the whole circuit with the drawn core gives
+0.09 / 0.36 / 0.77% frequency error, 401.9 / 390.7 / 404.0 mVpp, THD
+-63.11 / -67.23 / -59.65 dBc and a supply spur of -55.70 / -56.97 / -54.90
+dBc at tt / ss_cold / ff_hot, and 252.2 uW at tt. The model agrees with the
+transistors within 0.26 dB at tt, the trim logic passes its 18 cases and
+its reset test, and the stock flow routes it with no violation and 0.116 ns
+of hold slack at worst.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| frequency | 4% or less | 0.48 | 0.25 | 0.05 | chip |
-| amplitude | 340 to 460 mVpp | 401.7 | 390.8 | 404.0 | chip |
-| main_tt, main (THD 2 to 13) | -50 dBc or better | -63.17 | -67.10 | -59.45 | chip |
-| supply_spur | -45 dBc or lower | -55.28 | -56.71 | -54.72 | chip |
-| power | 600 uW or less at tt | 252.9 | | | chip |
-| thd | -50 dBc or better, extracted | -62.13 | -66.00 | -58.60 | hc |
-| thd_mismatch, worst of 30 samples | -45 dBc or better | -61.72 | | | hc, 30 seeds |
-| amplifier_phase_margin | 55 deg or more | 63.2 | 70.5 | 56.5 | amp_loop |
-| regulator_phase_margin, worst load | 45 deg or more | 72.1 | 73.0 | 72.2 | reg_loop |
-| reference_phase_margin | 45 deg or more | 59.7 | 66.9 | 51.7 | iref_loop |
-| startup (10 us ramp) | 10 us or less | 0.185 | 0.305 | 0.085 | startup |
-| amp_loop_gain, own row | 20 dB or more at 1 MHz | 24.9 | 20.6 | 28.7 | amp_loop |
-| startup_fast (2 us ramp), own row | 1.5 us or less | 0.84 | 1.17 | 0.62 | startup |
-| reset_after_settle, own row | 0 us or more | 2.15 | 1.82 | 2.38 | chip |
-| clk12_start, own row | 4 us or less | 1.72 | 2.23 | 1.58 | chip |
-| counter_legal, own row | 0 illegal states | 0 | 0 | 0 | chip |
-| drivers delay_match (drivers alone, extracted) | 100 ps or less | 27 | 28 | 25 | drivers |
-| rnet weights (network alone, extracted, 30 samples) | 0.45% or less | 0.412 | 0.412 | 0.412 | rnet |
-
-The chip bench also gave trim codes 16, 29 and 14 at tt, ss_cold and ff_hot,
-DONE 25.50 us after reset at every corner, Q1 no higher than 4.9 mV during
-the search (the counter stays held), and a drift of OUT's period means across
-the window of 0.13, 0.08 and 0.12 mV and of VREG's of -0.013, -0.026 and
--0.003 mV, so OUT and VREG have settled 1.5 us after DONE.
-
-hc on the schematics and on the extracted core, nominal decks at each corner
-(`signoff sim signoff/maris.toml hc --corner C`, with and without
-`--schematic`, 2026-12-21, bench of commit 5a4b3e3):
-
-| THD, dBc | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| drivers and network from their schematics | -62.35 | -66.21 | -58.87 |
-| drivers and network extracted | -62.13 | -66.00 | -58.60 |
-
-The layout costs 0.2 to 0.3 dB. At ff_hot the extracted core stays short of
-the -60 dBc aimed at for layout margin (design notes, "Drawn core in the
-whole circuit").
-
-![OUT and its harmonics, hc at tt](doc/hc_tt.png)
-
-OUT over the last 8 periods of the hc run at tt of 2026-12-20 (schematic,
-before the class-AB output stage) and its harmonics 2 to 13. The picture is
-made by `make plots` (python/maris/plots.py) from that run's waveform.
-
-| drivers | rnet |
-|---|---|
-| ![drivers layout](doc/drivers_layout.png) | ![rnet layout](doc/rnet_layout.png) |
+![drivers layout](doc/drivers_layout.png) ![rnet layout](doc/rnet_layout.png)
 
 The drawn cells, made by `make plots` from `make layout`: the five drivers in
 one row (53.6 by 29.65 um) and the network of 95 units and 10 dummies in a
 common-centroid array (44.9 by 97.0 um).
 
-Budgets of the architecture, from `signoff sim signoff/maris.toml BENCH
---corner C` on 2026-12-21: the ring with the level shifter of this commit
-(no row reads the ring bench, so CI does not run it), amp_loop with the
-class-AB amplifier, and reg_loop with the regulator, which has not changed
-since the CI run of commit 6a9fa4e that these figures come from.
+Budgets of the architecture from the same run (the ring bench now has rows
+of its own for the DAC step, the spare codes and the duty cycle):
 
 | figure | budget | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -125,11 +79,11 @@ since the CI run of commit 6a9fa4e that these figures come from.
 | filter supply rejection, 1.5 to 3.5 MHz | 32 dB or more | 40.6 | 37.3 | 46.8 | amp_loop |
 | filter amplifier current | 150 uA or less | 93 | 65 | 135 | amp_loop |
 | step from 1 to 11 MHz | 43 dB or more | 48.7 | 53.3 | 43.5 | amp_loop |
-| ring at code 16 | 12 MHz at tt, 0.81 to 1.32 of tt | 12.07 | 9.99 | 12.53 | ring |
-| largest DAC step | 2.5% or less | 2.38 | 2.31 | 2.57 | ring |
-| CLK12 duty cycle | 50 ± 5% | 50.5 | 50.0 | 50.2 | ring |
+| ring at code 16 | 0.81 to 1.32 of tt | 13.24 MHz | 0.825 | 1.043 | ring |
 
-The DAC step at ff_hot misses its budget and stands on the pending list.
+The ring's code 16 now runs at 13.24 MHz at tt rather than the 12 MHz of the
+first plan, so that the slow corner keeps margin for the ring's mismatch
+(design notes, "Ring frequency under mismatch").
 
 ## Run cost
 
@@ -140,31 +94,39 @@ the CPU time against an idle machine.
 
 | bench | corner | CPU s | timepoints | rejected | iterations |
 |---|---|---|---|---|---|
-| chip | tt | 3341 | 235,333 | 71,410 | 759,981 |
-| chip | ss_cold | 3438 | 245,643 | 77,491 | 792,984 |
-| chip | ff_hot | 3165 | 218,096 | 65,268 | 707,479 |
-| hc (12 us) | tt | 332 | 26,921 | 4,356 | 79,108 |
-| hc (12 us) | ss_cold | 350 | 27,961 | 4,749 | 83,171 |
-| hc (12 us) | ff_hot | 357 | 27,373 | 4,737 | 80,206 |
-| hc (12 us) | tt, 30 mismatch samples | 9420 in all | 807,034 | 128,374 | 2,384,553 |
-| startup | tt, ss_cold, ff_hot | 2, 1, 2 | 1,260, 1,281, 1,213 | 25, 27, 1 | 2,866, 2,936, 2,667 |
+| chip | tt | 3914 | 232,667 | 69,864 | 750,632 |
+| chip | ss_cold | 4157 | 250,569 | 78,989 | 809,420 |
+| chip | ff_hot | 3853 | 229,665 | 69,082 | 743,767 |
+| hc (9 us, reltol 1e-3) | tt | 193 | 13,274 | 1,219 | 36,632 |
+| hc | ss_cold | 184 | 13,056 | 1,046 | 36,779 |
+| hc | ff_hot | 191 | 13,236 | 1,221 | 36,882 |
+| hc | tt, 30 mismatch samples | 4835 in all | 397,172 | 35,828 | 1,099,344 |
+| ring | tt, ss_cold, ff_hot | 143, 136, 158 | 33,972, 33,000, 36,313 | 10,370, 10,851, 11,557 | 134,486, 128,261, 148,092 |
+| model (block decks and its own hc) | tt | 251 | | | |
+| startup | tt, ss_cold, ff_hot | 2, 2, 2 | 1,263, 1,282, 1,213 | 25, 28, 1 | 2,873, 2,943, 2,667 |
 | amp_loop, reg_loop, iref_loop | every corner | 1 or less | AC only | | |
-| drivers, rnet (own configurations) | every corner | under 1 a run | | | |
+| logic, flow | once | about 15 s and 5 minutes | | | |
+| faults (three amp_loop runs, the logic bench, three hc runs) | | 254 s of wall time | | | |
 
-A chip run costs 53 to 57 CPU minutes a corner against the 25 that the plan
-aimed at, and hc about 5.5 against 2 (design notes, "Whole-circuit run still
-twice its aim"). On 8 cores CI took 59 minutes, set by the three chip runs
-side by side. The CPU total of this run, about 340 minutes, would need about
-170 minutes on a 2-core machine, more than the 120 that CI allows. Both stand
-on the pending list.
+The whole run took 75 minutes of wall time and 291 CPU minutes (user and
+system time of `bash .ci/run`), against the specification's 30-minute aim.
+A chip run costs 64 to 69 CPU minutes a corner here against the 25 that the
+plan aimed at, and the three chip runs side by side set the wall time. hc
+now costs about 3 CPU minutes against the 2 aimed at, and its 30 mismatch
+samples 81 minutes in all against 157 before. On a 2-core machine the same
+work needs at least 146 minutes at these CPU times, and about 125 if each
+run is 15% cheaper on a less loaded machine, over the 120 that CI allows.
+Both misses stand on the pending list with the attempts made (design notes,
+"Whole-circuit run still twice its aim").
 
 ## Running it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` here),
 ngspice 45 with Icarus Verilog co-simulation (`ivlng`), xschem, Icarus Verilog,
-Magic and KLayout (its Python module draws the layout pictures), Python 3 with
-NumPy and pytest (matplotlib for `make plots` only), and `signoff`, the
-project's sign-off command.
+Verilator, Yosys and OpenROAD with the stock flow scripts under `$FLOW_HOME`
+(platform ihp-sg13g2), Magic and KLayout (its Python module draws the layout
+pictures), Python 3 with NumPy and pytest (matplotlib for `make plots` only),
+and `signoff`, the project's sign-off command.
 `signoff` is a tool that the project needs, not part of it: it runs the benches
 at the corners of the specification and judges every row. Only a final line
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing is
@@ -175,18 +137,28 @@ Set up and run the main job, the whole circuit at the typical corner:
     make netlists
     make sim BENCH=chip CORNER=tt
 
-A chip run takes about 55 CPU minutes on one core (see the run cost above).
+A chip run takes about 55 to 70 CPU minutes on one core (see the run cost above).
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make logic` | Verilator testbench of trim_search against its reference model, then the Icarus reset test |
+| `make flow` | trim_search through the stock OpenROAD flow, routing violations and slack at the slow and fast corners |
+| `make layout` | the drawn cells from their Magic Tcl scripts |
+| `make model-sweep` | long records through the model (2000 mismatch draws, every trim code), written to doc/records/model_sweep.txt |
+| `make plots` | the datasheet's pictures from the run of `make test` and the layouts |
 
 Run the tests (this is what CI runs, after installing what it uses):
 
     make test
 
-`make test` draws the layouts (`make layout`), runs the measurement's unit
-tests, then `signoff run` on the drivers and the network alone
-(signoff/drivers.toml, signoff/rnet.toml: DRC, LVS, extraction and one row
-each) and on signoff/maris.toml, every row at every corner. Each run ends in
-its own verdict line. `bash .ci/run` does the same from
-a clean build and prints the pending list at the end.
+`make test` draws the layouts (`make layout`), runs the unit tests of the
+measurement and the model, then `signoff run` on the drivers and the network
+alone (signoff/drivers.toml, signoff/rnet.toml: DRC, LVS, extraction and one
+row each) and on signoff/maris.toml, every row at every corner, the model,
+the logic bench, the flow and the planted faults. Each run ends in its own
+verdict line. `bash .ci/run` does the same from a clean build and prints the
+results table, the run cost and the pending list at the end.
 
 ## Layout of the repository
 
@@ -197,9 +169,10 @@ a clean build and prints the pending list at the end.
 | rtl/ | trim_search in SystemVerilog (benches/trim_search_cosim.sv wraps it for co-simulation) |
 | layout/ | Magic Tcl scripts of the drawn cells (drivers, rnet) |
 | benches/ | ngspice testbenches, one a row group |
-| python/maris/ | the THD, spur and power measurement, the results table with each run's cost, the datasheet plot and the layout pictures |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
-| tests/ | unit tests of the measurement, and the planted faults that signoff applies to a copy (tests/faults) |
+| flow/ | trim_search through the kit's stock OpenROAD flow: design configuration, constraints and the run script |
+| python/maris/ | the THD, spur and power measurement, the results table with each run's cost, the datasheet plots and the layout pictures |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | datasheet, design review and design notes |
+| tests/ | unit tests of the measurement, the logic testbench and reset test (tests/logic), the planted faults that signoff applies to a copy (tests/faults), and a netlist comparison for schematic edits (tests/compare_netlists.py) |
 
 Open items, with their best figures and reasons, are in `signoff/pending`.
