@@ -172,7 +172,7 @@ results table, the run cost and the pending list at the end.
 | flow/ | trim_search through the kit's stock OpenROAD flow: design configuration, constraints and the run script |
 | python/maris/ | the THD, spur and power measurement, the results table with each run's cost, the datasheet plots and the layout pictures |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | datasheet, design review and design notes |
+| doc/ | datasheet and its pictures, design review, design notes, and the model's long records (doc/records) |
 | tests/ | unit tests of the measurement, the logic testbench and reset test (tests/logic), the planted faults that signoff applies to a copy (tests/faults), and a netlist comparison for schematic edits (tests/compare_netlists.py) |
 
 Open items, with their best figures and reasons, are in `signoff/pending`.
