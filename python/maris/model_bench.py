@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from . import measure, model, spectrum
+from . import measure, model, results, spectrum
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 DECKS = os.path.join(ROOT, "benches", "model")
@@ -66,7 +66,7 @@ def fill(name, folder, environment):
 
 
 def run(folder, name):
-    """ngspice on one deck, which must end without an error; returns its rusage figures."""
+    """ngspice on one deck, which must end without an error; returns its rusage figures, or None for a deck without a transient."""
     deck = name + ".sp"
     log = os.path.join(folder, name + ".log")
     with open(log, "w") as handle:
@@ -80,13 +80,7 @@ def run(folder, name):
         lowered = line.lower()
         if "warning" not in lowered and any(word in lowered for word in FAILURES):
             raise BenchError(f"{name}: {line.strip()} (see {log})")
-    figures = {}
-    for label, key in (("Total analysis time (seconds)", "cpu_s"), ("Accepted timepoints", "timepoints"),
-                       ("Rejected timepoints", "rejected"), ("Total iterations", "iterations")):
-        found = re.findall(re.escape(label) + r"\s*=\s*([0-9.eE+-]+)", text)
-        if found:
-            figures[key] = float(found[-1])
-    return figures
+    return results.run_usage(log)
 
 
 def hc_lines():
