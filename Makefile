@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists layout test sim plots clean
+.PHONY: all netlists layout test sim plots clean crossings
 
 all: netlists
 
@@ -94,3 +94,17 @@ model-sweep: netlists layout
 	@mkdir -p doc/records
 	PYTHONPATH=python python3 -m maris.model_sweep build/signoff/model_sweep/spec/model/tt \
 	  doc/records/model_sweep.txt --command "make model-sweep MODEL_CONFIG=$(MODEL_CONFIG)"
+
+# One bench at the four crossings that the specification's ranges allow
+# beyond the sign-off corners, outside CI: make crossings BENCH=amp_loop
+CROSSINGS := ss_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs
+
+crossings: netlists layout
+	@mkdir -p doc/records build/crossings
+	@{ echo "# $(BENCH) at the crossings of benches/crossings.toml, written by make crossings BENCH=$(BENCH) at commit $$(git describe --always --dirty)"; \
+	  for corner in $(CROSSINGS); do \
+	    signoff sim benches/crossings.toml $(BENCH) --corner $$corner --out build/crossings/$(BENCH)_$$corner \
+	      | grep -v "^Not a sign-off" || exit 1; \
+	  done; } >build/crossings/$(BENCH).txt
+	@mv build/crossings/$(BENCH).txt doc/records/crossings_$(BENCH).txt
+	@cat doc/records/crossings_$(BENCH).txt
