@@ -1,13 +1,24 @@
 `timescale 1ns / 1ps
 
 // Successive-approximation trim of the ring oscillator against the 4 MHz clock.
-// After reset we wait 8 CLK4M cycles, then test each DAC bit from the MSB by
-// counting both CLK12 edges over a 12-cycle window (72 edges at 12 MHz); a count
-// above 72 clears the bit. A sixth window measures the other code of the pair
-// {c, c+1} and we keep the one whose count lies nearer 72, then raise DONE and hold.
-// The Johnson counter is held in reset (count_rn low) from the first CLK4M edge
-// after reset until DONE, so only the ring and DAC switch while we count; without
-// CLK4M the hold never starts and the counter runs at code 16.
+// Each DAC bit from the MSB is set and judged by counting both CLK12 edges over
+// a 12-cycle window (72 edges at 12 MHz); a count above 72 clears it. A sixth
+// window counts the other code of the pair {c, c+1} and we keep the one nearer
+// 72. The Johnson counter is held in reset (count_rn low) from the first CLK4M
+// edge after reset until DONE; without CLK4M the hold never starts and the
+// counter runs at code 16.
+//
+// Timing in CLK4M cycles from the first edge after reset:
+//
+//   cycles   state               time
+//   0-7      WAIT                0 to 2 us
+//   8-19     COUNT, window 1     2 to 5 us
+//   20-21    DRAIN               5 to 5.5 us, decision at the end
+//   22-23    SETTLE              5.5 to 6 us, next bit set
+//   24-39    window 2            6 to 10 us, and so on, 16 cycles a window
+//   88-99    COUNT, window 6     22 to 25 us
+//   100-101  DRAIN               25 to 25.5 us, then DONE and the hold ends
+
 module trim_search (
     input  logic       clk4m,
     input  logic       rst_n,
