@@ -4,9 +4,10 @@ Design review
 The architecture was reviewed before design work against the specification
 alone, by working concrete failing cases through it by hand. A second reading
 of the architecture added rows 9 and 10, a review of the changes made to
-cut the whole-circuit run time added rows 11 to 13, and a review of the DAC
+cut the whole-circuit run time added rows 11 to 13, a review of the DAC
 offset, the counter clear in the trim logic and the shorter hc bench added
-rows 14 and 15. Each row gives
+rows 14 and 15, and a review of the power-down mode, the margin aims and the
+CI budget for two cores added rows 16 to 20. Each row gives
 the case, how badly it hurts, what the design does about it and the bench,
 test or run that covers it today. A row whose cover does not exist yet says
 so, together with the part that will provide it.
@@ -33,9 +34,9 @@ so, together with the part that will provide it.
        regulator output impedance the ripple makes HD2 of -48 dBc.
      - Blocks main, thd and model agreement
      - The ldo keeps abs(Z_out) at or below 150 Ohm from 1 to 3 MHz.
-     - reg_loop prints ``zout_ohm`` for light and heavy load at every corner.
-       hc and chip THD. The model parameter for Z_out is not covered yet
-       (model not built).
+     - reg_loop prints ``zout_ohm`` for every load state at every corner. hc
+       and chip THD. The model takes Z_out from its ldo deck at the corner,
+       and the model_agreement row compares its THD with hc at tt.
    * - 3
      - A 40 us chip run with a slow ramp and early reset lets the MSB window
        see a half-powered ring and locks a code 14% to 30% fast.
@@ -50,9 +51,10 @@ so, together with the part that will provide it.
      - Blocks frequency at fast corners
      - A sixth window measures the other code of the pair {c, c+1} and keeps
        the nearer one. Each edge counter has its own synchroniser.
-     - chip ``freq_error_pct`` at every corner. The logic bench cases at both
-       ends of the range and at exact midpoints are not covered yet (logic
-       bench not built).
+     - chip ``freq_error_pct`` at every corner, and the logic bench
+       (logic_bench row): cases at both ends of the range, at exact
+       midpoints and at counts of 71, 72 and 73, each against the reference
+       model.
    * - 5
      - A constant-gm current and a ring on VDD spread the frequency at code 16
        over 0.67 to 1.52 of typical, wider than 32 codes can trim.
@@ -83,8 +85,10 @@ so, together with the part that will provide it.
        CI past its aim.
      - Misses the CI time aim
      - Circuit faults aim at amp_loop, reg_loop, iref_loop, startup or hc.
-     - Not covered yet (no fault is planted yet). CI wall time and the CPU
-       time of every bench are recorded in the README.
+     - The circuit faults aim at amp_loop (amp_cc_half) and at the model row
+       at tt (dff_output_narrow), the layout faults at rnet and hc, the logic
+       fault at the logic bench. CI prints every run's Newton iterations, and
+       the README records them with the wall time.
    * - 9
      - RST_N released as soon as VDD and VREF settle lets the first window
        count a ring that is still starting. A fast part that needs code 2
@@ -94,7 +98,11 @@ so, together with the part that will provide it.
        VREF settle. chip releases it at exactly that limit, and startup holds
        the settling after a 2 us ramp at 1.5 us or less.
      - chip ``freq_error_pct``, ``trim_code`` and the reset_after_settle row
-       at every corner, and startup ``settle_fast_us`` (the settle_fast row).
+       at every corner, and startup ``settle_fast_us`` (the startup_fast
+       row). reset_after_settle takes the settled rail after DONE as its
+       reference and searches up to the first count window, so a variant of
+       chip with RST_N released early (``make early-reset``) gives a negative
+       margin.
    * - 10
      - The THD row with extracted drivers and network is produced by hc,
        which simulates schematics, so missing layout wiring would not show.
@@ -136,7 +144,7 @@ so, together with the part that will provide it.
      - Can pass the guard falsely
      - startup also runs the 2 us ramp and prints ``settle_fast_us``, held at
        1.5 us or less by a row of the project's own.
-     - The settle_fast row at every corner, and chip's reset_after_settle
+     - The startup_fast row at every corner, and chip's reset_after_settle
        row.
    * - 14
      - The edge counters as the change described them are cleared only
@@ -168,6 +176,59 @@ so, together with the part that will provide it.
        an exact 12 MHz ring in the MSB window, and the cases at 71 and 73
        check the count that each window reached, not only the reference
        model's agreement.
+
+   * - 16
+     - The CPU budget allotted 35 minutes a chip corner from figures that no
+       setting had reached. A chip run cannot be split, so on two cores one
+       core runs two of them back to back.
+     - Misses the CI time
+     - The budget is set in Newton iterations from a CI run pinned to two
+       cores on the signed-off design, and each change is measured the same
+       way at its end.
+     - CI prints the Newton iterations of every run and their sum bench by
+       bench. The two-core run is recorded in the README. Not met yet: the
+       ci_two_cores and chip_runtime rows of the pending list.
+   * - 17
+     - With EN low and CLK4M running, the trim logic's 29 flip-flops still
+       switch, about 2.5 uA at tt against a 1 uA power-down limit, and a
+       transient of the co-simulated logic never shows it.
+     - The limit fails on silicon while its row passes
+     - CLK4M is gated off inside the logic while EN is low. The power-down
+       current is the macro's transient figure plus the logic's from the
+       routed design's power report, and says so.
+     - Not built yet: EN, the powerdown bench and the flow's power report
+       with EN low.
+   * - 18
+     - An output noise aim of 100 uVrms from 10 kHz to 5 MHz sits below the
+       filter's own resistor noise (R4 alone gives 94 uVrms, because it sees
+       a noise gain of 1.4 to 4.2).
+     - The aim cannot be met
+     - The aim is 150 uVrms (SNR 59.5 dB), with the resistor floor stated.
+       Lower needs the network and filter impedance scaled down, and Z_out
+       with it.
+     - The model bench prints the noise estimates from .noise (density at
+       1 MHz, 10 kHz to 5 MHz and 10 kHz to 100 MHz, and the SNR of each).
+       The stretch row on the 5 MHz integral is not built yet.
+   * - 19
+     - The amplifier aims (60 deg, 22 dB, 50 mV of headroom, a coupling
+       corner at f0/4) cannot all hold within 150 uA while the constant-gm
+       bias spreads its current from 65 uA at ss_cold to 135 uA at ff_hot.
+     - Misses the budget
+     - 60 deg with 2 pF and 55 deg with 2.4 pF plus the route. The stack at
+       1.08 V is worked out by hand before the headroom aim is fixed, and a
+       VREF/R bias is the lever that narrows the spread.
+     - amp_loop rows at every corner, and ``make crossings BENCH=amp_loop``
+       at the four crossings (doc/records). The 60 deg, 22 dB and headroom
+       rows are not built yet.
+   * - 20
+     - With RST_N already high, EN rising releases the logic's reset at once
+       and opens the first window 1.9 to 2.2 us after EN, from a start with
+       VREG at 0 V that no ramp exercises.
+     - Costs the search's margin
+     - The first window opens at least 3 us after whichever of EN and RST_N
+       releases the reset last, with DONE still within 30 us.
+     - Not built yet: EN, the startup case that steps EN at full supply,
+       and the logic bench cases with EN.
 
 The same review checked and found sound: the frequency budget with the new
 codes (worst chosen-code error 2.83% with 0.5% for settling and supply, the
