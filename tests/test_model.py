@@ -152,7 +152,7 @@ def test_regulator_impedance_makes_hd2_in_proportion():
         levels.append(relative(model.evaluate(parameters)["amplitudes"])[0])
     assert levels[0] < 1e-12
     assert levels[2] == pytest.approx(2 * levels[1], rel=0.01)
-    # the plan's hand estimate for 1 kOhm
+    # the hand estimate for 1 kOhm
     assert 20 * math.log10(levels[2]) == pytest.approx(-48, abs=1.5)
 
 
