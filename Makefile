@@ -94,3 +94,14 @@ model-sweep: netlists layout
 	@mkdir -p doc/records
 	PYTHONPATH=python python3 -m maris.model_sweep build/signoff/model_sweep/spec/model/tt \
 	  doc/records/model_sweep.txt --command "make model-sweep MODEL_CONFIG=$(MODEL_CONFIG)"
+
+# The chip bench with RST_N released before the rail settles, at tt; its reset
+# margin must come out negative. About 750,000 Newton iterations, so CI leaves it out.
+EARLY_RESET_COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --quiet HEAD 2>/dev/null || echo " with local changes")
+.PHONY: early-reset
+
+early-reset: netlists layout
+	signoff sim tests/cases/early_reset.toml chip_early_reset --corner tt --out build/signoff/early_reset
+	@mkdir -p doc/records
+	PYTHONPATH=python python3 -m maris.results record build/signoff/early_reset chip_early_reset \
+	  doc/records/early_reset.txt --commit "$(EARLY_RESET_COMMIT)" --command "make early-reset"

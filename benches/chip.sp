@@ -40,7 +40,7 @@ Xdut vdd 0 vref count_rn trim0 trim1 trim2 trim3 trim4 clk12 out maris
 RADC out 0 50k
 CADC out 0 2p
 
-.save v(vsupply) v(out) v(clk12) v(done) v(count_rn) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(VSUP)
+.save v(vsupply) v(rst_n) v(out) v(clk12) v(done) v(count_rn) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(VSUP)
 .save v(xdut.vreg)
 .save v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(xdut.q6)
 * The extracted network gives every rppd body a node of its own coupled to
@@ -64,15 +64,6 @@ if finished
   let clk12_start_us = clk12_running * 1e6
   echo "clk12_start_us = $&clk12_start_us"
 
-  * reset after the regulated rail settled, within 1% for good
-  let railv = v(xdut.vreg)
-  meas tran rail_at_reset find railv at=4.9u
-  let outside = abs(railv - rail_at_reset) gt (0.01 * rail_at_reset)
-  let before = time lt 4.9u
-  let latest = vecmax(outside * before * time)
-  let reset_margin_us = (5u - latest) * 1e6
-  echo "reset_margin_us = $&reset_margin_us"
-
   * search result and its time
   meas tran b4 find v(trim4) at=36.5u
   meas tran b3 find v(trim3) at=36.5u
@@ -92,37 +83,22 @@ if finished
     let done_us = (done_at - 5u) * 1e6
     echo "done_us = $&done_us"
 
-    * counter states after DONE: a legal Johnson state has at most one boundary
-    let illegal = 0
-    let sample = 0
-    while sample < 24
-      let at = done_at + 0.3u + sample * 0.237u
-      let bits = 0 * vector(6)
-      let n = 1
-      while n < 7
-        meas tran level find v(xdut.q$&n) at=$&at
-        let bits[n - 1] = level gt half
-        let n = n + 1
-      end
-      let boundaries = 0
-      let n = 0
-      while n < 5
-        let boundaries = boundaries + (bits[n] ne bits[n + 1])
-        let n = n + 1
-      end
-      if boundaries > 1
-        let illegal = illegal + 1
-      end
-      let sample = sample + 1
-    end
-    echo "counter_illegal_states = $&illegal"
-
-    * OUT, DONE, supply power and VREG for the figures over the window after DONE
+    * OUT, DONE, supply power, VREG, RST_N, supply and Q1..Q6 over the whole run:
+    * maris.measure takes the figures after DONE, the reset margin and the
+    * counter states from them
     let outw = v(out)
     let donew = v(done)
     let powerw = -v(vsupply) * i(VSUP)
     let vregw = v(xdut.vreg)
-    wrdata out.txt outw donew powerw vregw
+    let resetw = v(rst_n)
+    let supplyw = v(vsupply)
+    let q1w = v(xdut.q1)
+    let q2w = v(xdut.q2)
+    let q3w = v(xdut.q3)
+    let q4w = v(xdut.q4)
+    let q5w = v(xdut.q5)
+    let q6w = v(xdut.q6)
+    wrdata out.txt outw donew powerw vregw resetw supplyw q1w q2w q3w q4w q5w q6w
   end
 end
 .endc

@@ -15,6 +15,15 @@ from . import spectrum
 PERIODS = 8
 TARGET_HZ = 1e6
 
+# trim search: 8 CLK4M cycles of 250 ns from the release of RST_N to its first count window
+CLK4M_PERIOD = 250e-9
+WAIT_CYCLES = 8
+
+# counter samples after DONE
+COUNTER_SAMPLES = 24
+COUNTER_DELAY = 0.3e-6
+COUNTER_SPACING = 0.237e-6
+
 
 def analyse(time, value, f0=None, tone=None, periods=PERIODS):
     """THD, amplitude, frequency and the supply-spur lines of the last periods."""
@@ -76,6 +85,7 @@ def analyse_after_done(time, out, done, power, settle, periods, tone=None, rail=
     window = (time >= start) & (time <= stop)
     figures = line_figures(time[window], out[window], f0, tone)
     figures["done_s"] = done_at
+    figures["window_s"] = (start, stop)
     figures["power_uw"] = spectrum.time_average(time, power, start, stop) * 1e6
 
     # settling: drift of OUT's and VREG's period means across the window
@@ -84,6 +94,65 @@ def analyse_after_done(time, out, done, power, settle, periods, tone=None, rail=
     if rail is not None:
         rail_means = period_means(time, rail, start, f0, periods)
         figures["vreg_drift_mv"] = (rail_means[-1] - rail_means[0]) * 1e3
+    return figures
+
+
+def reset_margin(time, rail, reset, reference, tolerance=0.01,
+                 wait=WAIT_CYCLES * CLK4M_PERIOD):
+    """Seconds from the rail's last excursion outside the band to the release of RST_N.
+
+    The band is `tolerance` of `reference` around it, and the search runs from
+    the start of the record to the search's first count window, `wait` after
+    RST_N rises. A rail still outside at that point makes the margin negative.
+    """
+    if not np.isfinite(reference) or reference <= 0:
+        raise spectrum.WaveformError(f"rail reference {reference!r} is not a positive voltage")
+    release = spectrum.first_rise(time, reset, 0.5 * reset.max())
+    first_window = release + wait
+    if first_window > time[-1]:
+        raise spectrum.WaveformError("record ends before the first count window")
+
+    # last sample outside the band before the first window, then its crossing back in
+    outside = np.abs(rail - reference) > tolerance * reference
+    searched = np.flatnonzero(outside & (time <= first_window))
+    if len(searched) == 0:
+        return release - time[0]
+    last = searched[-1]
+    if last + 1 >= len(time) or time[last + 1] > first_window:
+        return release - first_window
+    band = reference * (1 + tolerance if rail[last] > reference else 1 - tolerance)
+    fraction = (band - rail[last]) / (rail[last + 1] - rail[last])
+    latest = time[last] + fraction * (time[last + 1] - time[last])
+    return release - latest
+
+
+def counter_illegal_states(time, bits, done_at, level, samples=COUNTER_SAMPLES,
+                           delay=COUNTER_DELAY, spacing=COUNTER_SPACING):
+    """Samples after DONE whose Q1..Q6 pattern has more than one boundary.
+
+    A Johnson counter's legal states are a run of ones then zeros or the
+    reverse, so at most one neighbouring pair of stages differs.
+    """
+    if len(bits) != 6:
+        raise spectrum.WaveformError(f"expected six counter stages, got {len(bits)}")
+    instants = done_at + delay + spacing * np.arange(samples)
+    if instants[-1] > time[-1]:
+        raise spectrum.WaveformError("record ends before the last counter sample")
+    states = np.array([np.interp(instants, time, stage) > level for stage in bits])
+    boundaries = np.sum(states[1:] != states[:-1], axis=0)
+    return int(np.sum(boundaries > 1))
+
+
+def chip_figures(time, columns, settle, periods, tone):
+    """Figures of the chip bench from OUT, DONE, power, VREG, RST_N, supply and Q1..Q6."""
+    out, done, power, rail, reset, supply = columns[:6]
+    figures = analyse_after_done(time, out, done, power, settle, periods, tone, rail)
+    start, stop = figures["window_s"]
+    settled = spectrum.time_average(time, rail, start, stop)
+    figures["reset_margin_us"] = reset_margin(time, rail, reset, settled) * 1e6
+    level = 0.5 * spectrum.time_average(time, supply, start, stop)
+    figures["counter_illegal_states"] = counter_illegal_states(
+        time, columns[6:12], figures["done_s"], level)
     return figures
 
 
@@ -105,11 +174,11 @@ def main(argv=None):
             figures = analyse(time, value, args.f0, None, args.periods)
             names = ["thd_dbc", "amplitude_mvpp", "out_mean_v"]
         else:
-            time, (out, done, power, rail) = spectrum.read_columns(path, 4)
-            figures = analyse_after_done(time, out, done, power, args.settle,
-                                         args.periods, args.tone, rail)
+            time, columns = spectrum.read_columns(path, 12)
+            figures = chip_figures(time, columns, args.settle, args.periods, args.tone)
             names = ["freq_error_pct", "amplitude_mvpp", "thd_dbc", "spur_dbc",
-                     "power_uw", "out_mean_v", "out_drift_mv", "vreg_drift_mv"]
+                     "power_uw", "out_mean_v", "out_drift_mv", "vreg_drift_mv",
+                     "reset_margin_us"]
     except spectrum.WaveformError as error:
         print(f"maris.measure: {error}", file=sys.stderr)
         return 1
@@ -122,6 +191,8 @@ def main(argv=None):
         print(f"spur_low_mvpp = {low:.4f}")
         print(f"spur_tone_mvpp = {middle:.4f}")
         print(f"spur_high_mvpp = {high:.4f}")
+    if "counter_illegal_states" in figures:
+        print(f"counter_illegal_states = {figures['counter_illegal_states']}")
     return 0
 
 
