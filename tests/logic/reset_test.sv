@@ -39,20 +39,15 @@ module reset_test;
     int unknowns;
     logic [6:0] unknown_bits;
 
-    task automatic sample();
-        logic [6:0] outputs;
-        outputs = {trim, done, count_rn};
-        for (int i = 0; i < 7; i++)
-            if ($isunknown(outputs[i])) unknown_bits[i] = 1'b1;
-    endtask
+    // Every change of an output is checked while `watching` is set, so an
+    // unknown shorter than any sampling step still counts.
+    bit watching;
+    wire [6:0] outputs = {trim, done, count_rn};
 
-    // samples every 50 ns for the given time
-    task automatic watch(input realtime span);
-        repeat (int'(span / 50.0)) begin
-            #50;
-            sample();
-        end
-    endtask
+    always @(outputs, watching)
+        if (watching)
+            for (int i = 0; i < 7; i++)
+                if ($isunknown(outputs[i])) unknown_bits[i] = 1'b1;
 
     task automatic finish_scenario(input string name);
         int count;
@@ -61,24 +56,25 @@ module reset_test;
         $display("scenario %s: %0d unknown output bits (TRIM %b, DONE %b, COUNT_RN %b at the end)", name, count,
                  trim, done, count_rn);
         unknown_bits = '0;
+        watching = 1'b0;
     endtask
 
     initial begin
         unknowns = 0;
         unknown_bits = '0;
+        watching = 1'b0;
 
         // everything unknown, then RST_N asserted with both clocks unknown
         rst_n = 1'bx;
         clk4m_mode = 2;
         clk12_mode = 2;
         #100 rst_n = 1'b0;
-        #1 sample();
-        watch(500);
+        #1 watching = 1'b1;
+        #500;
         clk4m_mode = 1;
         clk12_mode = 1;
         #13 rst_n = 1'b1;
-        #1 sample();
-        watch(40000);
+        #40001;
         finish_scenario("clocks_unknown_in_reset");
 
         // reset 10 us into a new search, both clocks unknown while it is asserted
@@ -87,42 +83,42 @@ module reset_test;
         #10007 rst_n = 1'b0;
         clk4m_mode = 2;
         clk12_mode = 2;
-        #1 sample();
-        watch(1000);
+        #1 watching = 1'b1;
+        #1000;
         clk4m_mode = 1;
         clk12_mode = 1;
         #29 rst_n = 1'b1;
-        watch(40000);
+        #40000;
         finish_scenario("clocks_unknown_mid_search");
 
         // reset with both clocks toggling and RST_N unknown before it
         rst_n = 1'bx;
         #300 rst_n = 1'b0;
-        #1 sample();
-        watch(1000);
+        #1 watching = 1'b1;
+        #1000;
         #17 rst_n = 1'b1;
-        watch(40000);
+        #40000;
         finish_scenario("clocks_toggling");
 
         // CLK4M unknown in reset and absent after it
         rst_n = 1'b0;
         clk4m_mode = 2;
-        #1 sample();
-        watch(1000);
+        #1 watching = 1'b1;
+        #1000;
         clk4m_mode = 0;
         #11 rst_n = 1'b1;
-        watch(40000);
+        #40000;
         finish_scenario("no_clk4m");
 
         // CLK12 unknown in reset and stopped after it
         rst_n = 1'b0;
         clk4m_mode = 1;
         clk12_mode = 2;
-        #1 sample();
-        watch(1000);
+        #1 watching = 1'b1;
+        #1000;
         clk12_mode = 0;
         #19 rst_n = 1'b1;
-        watch(40000);
+        #40000;
         finish_scenario("ring_stopped");
 
         $display("reset_unknowns = %0d", unknowns);
