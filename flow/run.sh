@@ -27,15 +27,8 @@ done
 drc_report=$reports/5_route_drc.rpt
 route_log=$work/logs/ihp-sg13g2/trim_search/base/5_2_route.log
 test -f "$drc_report" || { echo "flow: no detailed-routing report" >&2; exit 1; }
-drc=$(grep -c "violation type" "$drc_report" || true)
-drc_logged=$(sed -n 's/.*DRT-0199\].*Number of violations = \([0-9]*\)\..*/\1/p' "$route_log" | tail -1)
-[[ $drc_logged =~ ^[0-9]+$ ]] || { echo "flow: no violation count in the routing log" >&2; exit 1; }
-if (( drc_logged > drc )); then drc=$drc_logged; fi
 
 # one session per corner, each with its own Liberty only
-worst_setup=""
-worst_hold=""
-antenna=""
 for corner in slow fast; do
     case $corner in
         slow) lib=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
@@ -53,23 +46,8 @@ for corner in slow fast; do
         grep "^\[ERROR" "$log" >&2
         exit 1
     fi
-
-    setup=$(awk '$1 == "worst" && $2 == "slack" && $3 == "max" {print $4}' "$log")
-    hold=$(awk '$1 == "worst" && $2 == "slack" && $3 == "min" {print $4}' "$log")
-    antennas=$(awk '$1 == "antenna" && $2 == "violations" {print $3}' "$log")
-    number='^-?[0-9]+(\.[0-9]+)?$'
-    [[ $setup =~ $number && $hold =~ $number && $antennas =~ ^[0-9]+$ ]] || {
-        echo "flow: unreadable timing report at $corner (setup '$setup', hold '$hold', antennas '$antennas')" >&2
-        exit 1
-    }
-    echo "corner $corner: worst setup slack $setup ns, worst hold slack $hold ns"
-
-    if [[ -z $worst_setup ]] || awk "BEGIN {exit !($setup < $worst_setup)}"; then worst_setup=$setup; fi
-    if [[ -z $worst_hold ]] || awk "BEGIN {exit !($hold < $worst_hold)}"; then worst_hold=$hold; fi
-    antenna=$antennas
 done
 
-echo "routing: $drc violations after detailed routing, $antenna antenna violations"
-echo "route_violations = $((drc + antenna))"
-echo "setup_slack_ns = $worst_setup"
-echo "hold_slack_ns = $worst_hold"
+# worst of the two corners
+PYTHONPATH=$root/python python3 -m maris.flow_report "$drc_report" "$route_log" \
+    slow="$work/sta_slow.log" fast="$work/sta_fast.log"
