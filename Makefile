@@ -85,23 +85,27 @@ flow:
 	@bash flow/run.sh
 
 # Long records through the model, with parameters from one run of the model
-# bench at tt: 2000 mismatch draws of the units and the trim code's range.
+# bench and the ring's frequencies from one ring run at tt: 2000 mismatch draws
+# of the units and the trim code's range.
 MODEL_CONFIG ?= signoff/maris.toml
+# commit named in the records, taken when make starts
+RECORD_COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --quiet HEAD -- 2>/dev/null || echo " with local changes")
 .PHONY: model-sweep
 
 model-sweep: netlists layout
 	signoff sim $(MODEL_CONFIG) model --corner tt --samples 0 --out build/signoff/model_sweep
+	signoff sim $(MODEL_CONFIG) ring --corner tt --out build/signoff/model_sweep_ring
 	@mkdir -p doc/records
 	PYTHONPATH=python python3 -m maris.model_sweep build/signoff/model_sweep/spec/model/tt \
-	  doc/records/model_sweep.txt --command "make model-sweep MODEL_CONFIG=$(MODEL_CONFIG)"
+	  build/signoff/model_sweep_ring/spec/ring/tt doc/records/model_sweep.txt \
+	  --commit "$(RECORD_COMMIT)" --command "make model-sweep MODEL_CONFIG=$(MODEL_CONFIG)"
 
 # The chip bench with RST_N released before the rail settles, at tt; its reset
 # margin must come out negative. About 750,000 Newton iterations, so CI leaves it out.
-EARLY_RESET_COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --quiet HEAD 2>/dev/null || echo " with local changes")
 .PHONY: early-reset
 
 early-reset: netlists layout
 	signoff sim tests/cases/early_reset.toml chip_early_reset --corner tt --out build/signoff/early_reset
 	@mkdir -p doc/records
 	PYTHONPATH=python python3 -m maris.results record build/signoff/early_reset chip_early_reset \
-	  doc/records/early_reset.txt --commit "$(EARLY_RESET_COMMIT)" --command "make early-reset"
+	  doc/records/early_reset.txt --commit "$(RECORD_COMMIT)" --command "make early-reset"

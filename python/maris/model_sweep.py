@@ -1,9 +1,10 @@
 """Long records through the model: unit-resistor mismatch and the trim range.
 
-    python -m maris.model_sweep RUN_FOLDER RECORD [--draws 2000] [--seed 1]
+    python -m maris.model_sweep RUN_FOLDER RING_FOLDER RECORD --commit C [--draws 2000] [--seed 1]
 
-RUN_FOLDER is a model bench run (it holds model_parameters.json); RECORD is
-the text file written, failures included.
+RUN_FOLDER is a model bench run (it holds model_parameters.json), RING_FOLDER
+a ring bench run at the same corner; RECORD is the text file written, failures
+included.
 """
 
 import argparse
@@ -16,7 +17,7 @@ import sys
 
 import numpy as np
 
-from . import model
+from . import model, results
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 KIT_MISMATCH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice",
@@ -27,9 +28,7 @@ THD_LIMIT_DBC = -50.0
 MISMATCH_LIMIT_DBC = -45.0
 WEIGHT_LIMIT_PCT = 0.45
 CI_SAMPLES = 30
-# ring at code 16 at tt (ring bench) and the DAC's 44-unit offset
-RING_CODE16_HZ = 13.24e6
-DAC_OFFSET_UNITS = 44
+RING_CODES = (0, 1, 2, 15, 16, 29, 30, 31)
 
 
 class SweepError(RuntimeError):
@@ -108,11 +107,40 @@ def mismatch_sweep(parameters, draws, seed, sigma):
     return np.array(thd), np.array(weights)
 
 
-def trim_sweep(parameters):
+# ring frequencies from a ring run
+
+def ring_frequencies(run):
+    """Ring frequency in Hz at each code that the ring bench measures, from its run log."""
+    log = os.path.join(run, "run.log")
+    try:
+        figures = results.printed_figures(log)
+    except OSError as error:
+        raise SweepError(f"cannot read the ring run {log}: {error.strerror}") from None
+    measured = {}
+    for code in RING_CODES:
+        name = f"f_code{code}_mhz"
+        if name not in figures:
+            raise SweepError(f"{log}: no {name}")
+        value = float(figures[name])
+        if not math.isfinite(value) or value <= 0:
+            raise SweepError(f"{log}: {name} = {figures[name]} is not a frequency")
+        measured[code] = value * 1e6
+    return measured
+
+
+def code_frequencies(measured):
+    """Ring frequency at codes 0 to 31, linear in the code between the measured codes."""
+    codes = sorted(measured)
+    if codes[0] > 0 or codes[-1] < 31:
+        raise SweepError(f"ring codes {codes[0]} to {codes[-1]} do not span the trim range")
+    return [float(np.interp(code, codes, [measured[known] for known in codes])) for code in range(32)]
+
+
+def trim_sweep(parameters, ring_hz):
     """Harmonics in dBc and amplitude at f0 = f_ring / 12 for codes 0 to 31."""
     rows = []
-    for code in range(32):
-        f0 = RING_CODE16_HZ * (DAC_OFFSET_UNITS + code) / (DAC_OFFSET_UNITS + 16) / 12
+    for code, frequency in enumerate(code_frequencies(ring_hz)):
+        f0 = frequency / 12
         amplitudes = model.evaluate(parameters, period=1 / f0)["amplitudes"]
         levels = 20 * np.log10(amplitudes[1:] / amplitudes[0])
         rows.append((code, f0, model.thd_dbc(amplitudes), levels, 2e3 * amplitudes[0]))
@@ -125,8 +153,8 @@ def percentile_row(values):
     return "  ".join(f"{np.percentile(values, q):8.2f}" for q in (0, 50, 90, 99, 100))
 
 
-def write_record(path, source, parameters, kit, geometry, sigma, heads, unit_ohm, draws, seed,
-                 thd, weights, trim, command):
+def write_record(path, source, ring_source, parameters, kit, geometry, sigma, heads, unit_ohm, draws, seed,
+                 thd, weights, trim, command, commit):
     nominal = model.thd_dbc(model.evaluate(parameters)["amplitudes"])
     blocks = thd[:len(thd) // CI_SAMPLES * CI_SAMPLES].reshape(-1, CI_SAMPLES).max(axis=1)
     failing_draws = np.nonzero(thd > MISMATCH_LIMIT_DBC)[0]
@@ -134,7 +162,8 @@ def write_record(path, source, parameters, kit, geometry, sigma, heads, unit_ohm
     failing_codes = [row for row in trim if row[2] > THD_LIMIT_DBC]
     today = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = [
-        f"Made by `{command}` on {today}, from the model parameters of {source} (corner {parameters.get('corner', '?')}).",
+        f"Made by `{command}` at commit {commit} on {today}, from the model parameters of {source} "
+        f"(corner {parameters.get('corner', '?')}) and the ring run {ring_source}.",
         "",
         "Model figures only: the parameters come from one set of block runs, and every line below is the model.",
         "",
@@ -164,13 +193,15 @@ def write_record(path, source, parameters, kit, geometry, sigma, heads, unit_ohm
         "Trim range",
         "----------",
         "",
-        f"f0 = {RING_CODE16_HZ / 1e6:g} MHz x ({DAC_OFFSET_UNITS} + code) / {DAC_OFFSET_UNITS + 16} / 12, the block runs' edges kept in seconds.",
+        f"f0 is the ring's frequency / 12, the block runs' edges kept in seconds. The ring run measures codes "
+        f"{', '.join(str(code) for code in RING_CODES)} (marked *), and the other codes lie on straight lines between them.",
         "",
-        "code   f0 MHz  THD dBc   HD2    HD3    HD5    HD7    HD9   HD11   HD13   mVpp",
+        "code    f0 MHz  THD dBc   HD2    HD3    HD5    HD7    HD9   HD11   HD13   mVpp",
     ]
     for code, f0, value, levels, amplitude in trim:
         picked = "".join(f"{levels[order - 2]:7.1f}" for order in (2, 3, 5, 7, 9, 11, 13))
-        lines.append(f"{code:4d}  {f0 / 1e6:7.4f}  {value:7.2f}{picked}  {amplitude:5.1f}")
+        mark = "*" if code in RING_CODES else " "
+        lines.append(f"{code:4d}{mark}  {f0 / 1e6:7.4f}  {value:7.2f}{picked}  {amplitude:5.1f}")
     lines += ["", f"Codes worse than {THD_LIMIT_DBC:g} dBc: {len(failing_codes)} of 32"]
     lines += [f"  code {row[0]}: {row[2]:.2f} dBc at {row[1] / 1e6:.4f} MHz" for row in failing_codes]
     with open(path, "w") as handle:
@@ -180,7 +211,9 @@ def write_record(path, source, parameters, kit, geometry, sigma, heads, unit_ohm
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="maris.model_sweep")
     parser.add_argument("run", help="model bench run folder holding model_parameters.json")
+    parser.add_argument("ring", help="ring bench run folder at the same corner")
     parser.add_argument("record")
+    parser.add_argument("--commit", required=True)
     parser.add_argument("--draws", type=int, default=2000)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--command", default="make model-sweep")
@@ -191,14 +224,16 @@ def main(argv=None):
         geometry = unit_geometry()
         unit_ohm = 1 / (13 * parameters["network"]["conductance_high_s"][2])
         sigma, heads = unit_sigma(kit, *geometry, unit_ohm)
+        ring_hz = ring_frequencies(args.ring)
         thd, weights = mismatch_sweep(parameters, args.draws, args.seed, sigma)
-        trim = trim_sweep(parameters)
+        trim = trim_sweep(parameters, ring_hz)
     except (model.ParameterError, SweepError, OSError) as error:
         print(f"maris.model_sweep: {error}", file=sys.stderr)
         return 1
     source = os.path.relpath(os.path.abspath(args.run), ROOT)
-    write_record(args.record, source, parameters, kit, geometry, sigma, heads, unit_ohm, args.draws, args.seed,
-                 thd, weights, trim, args.command)
+    ring_source = os.path.relpath(os.path.abspath(args.ring), ROOT)
+    write_record(args.record, source, ring_source, parameters, kit, geometry, sigma, heads, unit_ohm,
+                 args.draws, args.seed, thd, weights, trim, args.command, args.commit)
     print(f"wrote {args.record}")
     return 0
 
