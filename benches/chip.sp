@@ -83,9 +83,8 @@ if finished
     let done_us = (done_at - 5u) * 1e6
     echo "done_us = $&done_us"
 
-    * OUT, DONE, supply power, VREG, RST_N, supply and Q1..Q6 over the whole run:
-    * maris.measure takes the figures after DONE, the reset margin and the
-    * counter states from them
+    * whole-run vectors for maris.measure, which takes the figures after DONE,
+    * the reset margin and the counter states from them
     let outw = v(out)
     let donew = v(done)
     let powerw = -v(vsupply) * i(VSUP)

@@ -128,14 +128,16 @@ def test_build_follows_the_environment():
 
 def test_record_names_commit_command_and_figures(tmp_path):
     run_folder(tmp_path, "chip_early_reset", "tt",
-               "ngspice output\nreset_margin_us = -0.4700\ntrim_code = 21\n"
+               "ngspice output\ntrim_code = 21\n"
                + USAGE_LOG.format(iterations=700000, timepoints=220000, seconds=990))
+    (tmp_path / "spec" / "chip_early_reset" / "tt" / "post.log").write_text("reset_margin_us = -0.4700\n")
     output = tmp_path / "record.txt"
     assert results.main(["results", "record", str(tmp_path), "chip_early_reset", str(output),
                          "--commit", "c9cb3ab", "--command", "make early-reset"]) == 0
     text = output.read_text()
     assert text.startswith("chip_early_reset: figures and run cost, from commit c9cb3ab by `make early-reset`")
     assert "reset_margin_us = -0.4700" in text
+    assert "trim_code = 21" in text
     assert "700000 Newton iterations" in text
 
 

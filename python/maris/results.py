@@ -170,7 +170,11 @@ def write_record(folder, bench, output, commit, command):
     lines = [f"{bench}: figures and run cost, from commit {commit} by `{command}`",
              f"ngspice {ngspice_build()}", ""]
     for run, log in runs:
+        # the deck's figures are in run.log and those of its post script in post.log
         figures = printed_figures(log)
+        post = os.path.join(os.path.dirname(log), "post.log")
+        if os.path.exists(post):
+            figures.update(printed_figures(post))
         usage = run_usage(log)
         if not figures:
             raise ValueError(f"{log} prints no figure")
