@@ -85,15 +85,30 @@ flow:
 	@bash flow/run.sh
 
 # Long records through the model, with parameters from one run of the model
-# bench at tt: 2000 mismatch draws of the units and the trim code's range.
+# bench and the ring's frequencies from one ring run at tt: 2000 mismatch draws
+# of the units and the trim code's range.
 MODEL_CONFIG ?= signoff/maris.toml
+# commit named in the records, taken when make starts
+RECORD_COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --quiet HEAD -- 2>/dev/null || echo " with local changes")
 .PHONY: model-sweep
 
 model-sweep: netlists layout
 	signoff sim $(MODEL_CONFIG) model --corner tt --samples 0 --out build/signoff/model_sweep
+	signoff sim $(MODEL_CONFIG) ring --corner tt --out build/signoff/model_sweep_ring
 	@mkdir -p doc/records
 	PYTHONPATH=python python3 -m maris.model_sweep build/signoff/model_sweep/spec/model/tt \
-	  doc/records/model_sweep.txt --command "make model-sweep MODEL_CONFIG=$(MODEL_CONFIG)"
+	  build/signoff/model_sweep_ring/spec/ring/tt doc/records/model_sweep.txt \
+	  --commit "$(RECORD_COMMIT)" --command "make model-sweep MODEL_CONFIG=$(MODEL_CONFIG)"
+
+# The chip bench with RST_N released before the rail settles, at tt; its reset
+# margin must come out negative. About 750,000 Newton iterations, so CI leaves it out.
+.PHONY: early-reset
+
+early-reset: netlists layout
+	signoff sim tests/cases/early_reset.toml chip_early_reset --corner tt --out build/signoff/early_reset
+	@mkdir -p doc/records
+	PYTHONPATH=python python3 -m maris.results record build/signoff/early_reset chip_early_reset \
+	  doc/records/early_reset.txt --commit "$(RECORD_COMMIT)" --command "make early-reset"
 
 # One bench at the four crossings that the specification's ranges allow
 # beyond the sign-off corners, outside CI: make crossings BENCH=amp_loop
@@ -101,10 +116,11 @@ CROSSINGS := ss_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs
 
 crossings: netlists layout
 	@mkdir -p doc/records build/crossings
-	@{ echo "# $(BENCH) at the crossings of benches/crossings.toml, written by make crossings BENCH=$(BENCH) at commit $$(git describe --always --dirty)"; \
+	@{ echo "# $(BENCH) at the crossings of benches/crossings.toml, written by make crossings BENCH=$(BENCH) at commit $(RECORD_COMMIT)"; \
 	  for corner in $(CROSSINGS); do \
 	    signoff sim benches/crossings.toml $(BENCH) --corner $$corner --out build/crossings/$(BENCH)_$$corner \
-	      | grep -v "^Not a sign-off" || exit 1; \
+	      >build/crossings/$(BENCH)_$$corner.txt || { cat build/crossings/$(BENCH)_$$corner.txt >&2; exit 1; }; \
+	    grep -v "^Not a sign-off" build/crossings/$(BENCH)_$$corner.txt; \
 	  done; } >build/crossings/$(BENCH).txt
 	@mv build/crossings/$(BENCH).txt doc/records/crossings_$(BENCH).txt
 	@cat doc/records/crossings_$(BENCH).txt
