@@ -1,4 +1,4 @@
-MARIS start-up of the self-biased blocks from a supply ramp
+MARIS start-up of the self-biased blocks from a supply ramp, under the drivers, strings and ring
 
 * supply and bench reference, ramped together
 .param ramp=10u
@@ -7,79 +7,57 @@ rsupply supply vdd 10
 vreference reference 0 pwl(0 0 {ramp} 0.55)
 rreference reference vref 1k
 
-* bias with its consumers' diode loads
+* bias with the amplifier's diode load
 xbias vdd 0 ib_amp ib_ldo ib_iref bias
 vsense_amp ib_amp diode_amp 0
-vsense_ldo ib_ldo diode_ldo 0
 xload_amp diode_amp diode_amp 0 0 sg13_lv_nmos w=2u l=2u ng=1
+vsense_ldo ib_ldo sense_ldo 0
+xldo vdd 0 vref sense_ldo vreg ldo
 
-* ring reference: iref, and the DAC at code 16 into the ring's own diode
+* ring at code 16 with its reference, DAC and level shifter
 xiref vdd 0 vref ib_iref pref iref
 xdac vdd 0 pref 0 0 0 0 vdd idac ring_dac
-vsense_ring idac diode_ring 0
-xload_ring diode_ring diode_ring 0 0 sg13_lv_nmos w=4u l=1u ng=1
+vsense_ring idac sense_ring 0
+xring vreg 0 sense_ring en osc ring
+xshift vdd vreg 0 osc clk12 lshift
+xclkload clk12 0 cap_cmim w=4.47e-6 l=4.47e-6 m=1
 
-* regulator with a 30 uA rppd stand-in for the ring and drivers
-xldo vdd 0 vref diode_ldo vreg ldo
-xload_vreg vreg 0 0 rppd w=1e-6 l=114e-6 m=1 b=0
+* The enable follows VREG, as in the macro, from ring_on on. The running
+* ring sets the cost of this bench, so on both ramps it starts only 0.5 us
+* before the ramp ends. Its own start then falls closer to the ramp's end
+* than in the macro, where it starts as VREG rises.
+.param ring_on=9.5u
+vgate gate 0 pwl(0 0 {ring_on+1n} 0 {ring_on+2n} 1)
+ben en 0 v = v(vreg) * v(gate)
+
+* Drivers in their mean state: Q2 and Q3 low put P2 and P3 at VREG, which
+* draws half the current of all five strings, the staircase's mean. The
+* strings end at X, which the lowpass holds at its DC level through R2 from
+* node A, where the amplifier keeps VREF.
+xdrivers vdd vreg 0 vdd 0 0 vdd vdd p1 p2 p3 p4 p5 drivers
+xnet 0 p1 p2 p3 p4 p5 x rnet
+xlowpass_c1 x 0 cap_cmim w=79.5u l=79.5u m=1
+xlowpass_r2 x a 0 rppd w=1e-6 l=155.43e-6 m=1 b=0
+vlowpass a 0 pwl(0 0 {ramp} 0.55)
+
+* The extracted network ties its string nodes into one mesh, which the
+* default sparse solver fills in badly.
+.option klu
 
 .control
-* The locked 10 us ramp first, then the 2 us ramp of the chip bench and the
-* integration rule, each followed by 20 us and 10 us of settling.
-let ramps = vector(2)
-let ramps[0] = 10e-6
-let ramps[1] = 2e-6
-let settled = vector(2)
-let run = 0
-while run < 2
-  if run = 0
-    tran 10n 30u
-  else
-    alterparam ramp=2u
-    reset
-    tran 10n 12u
-  end
-  let ramp_end = ramps[run]
-  let last = length(time) - 1
+save i(vsense_amp) i(vsense_ldo) i(vsense_ring) v(vreg) v(clk12)
 
-  * watched quantities over the level at which each counts as running
-  let amp_bias = i(vsense_amp) / 0.5u
-  let ldo_bias = i(vsense_ldo) / 0.5u
-  let ring_current = i(vsense_ring) / 1u
-  let regulated = v(vreg) / 0.7
-
-  let settle = 0
-  let running = 1
-  foreach quantity amp_bias ldo_bias ring_current regulated
-    let watched = $quantity
-    let final = watched[last]
-    if final < 1
-      let running = 0
-    end
-    let outside = abs(watched - final) gt (0.01 * final)
-    let latest = vecmax(outside * time) - ramp_end
-    if latest > settle
-      let settle = latest
-    end
-  end
-
-  if running
-    let settled[run] = settle * 1e6
-  else
-    let settled[run] = -1
-    echo "a watched quantity ended below its running level after the $&ramp_end s ramp"
-  end
-  let run = run + 1
-end
-
-if settled[0] >= 0
-  let settle_us = settled[0]
-  echo "settle_us = $&settle_us"
-end
-if settled[1] >= 0
-  let settle_fast_us = settled[1]
-  echo "settle_fast_us = $&settle_fast_us"
-end
+* The locked 10 us ramp, then the 2 us ramp of the chip bench and the
+* integration rule. settle_us and settle_fast_us: maris.blocks startup.
+tran 10n 11.5u
 rusage all
+wrdata slow.txt i(vsense_amp) i(vsense_ldo) i(vsense_ring) v(vreg) v(clk12)
+
+alterparam ramp=2u
+alterparam ring_on=1.5u
+reset
+tran 10n 4.2u
+rusage all
+wrdata fast.txt i(vsense_amp) i(vsense_ldo) i(vsense_ring) v(vreg) v(clk12)
 .endc
 .end
