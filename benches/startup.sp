@@ -49,14 +49,14 @@ save i(vsense_amp) i(vsense_ldo) i(vsense_ring) v(vreg) v(clk12)
 
 * The locked 10 us ramp, then the 2 us ramp of the chip bench and the
 * integration rule. settle_us and settle_fast_us: maris.blocks startup.
-tran 10n 11.5u
+tran 10n 11.2u 0 50n
 rusage all
 wrdata slow.txt i(vsense_amp) i(vsense_ldo) i(vsense_ring) v(vreg) v(clk12)
 
 alterparam ramp=2u
 alterparam ring_on=1.5u
 reset
-tran 10n 4.2u
+tran 10n 4u 0 50n
 rusage all
 wrdata fast.txt i(vsense_amp) i(vsense_ldo) i(vsense_ring) v(vreg) v(clk12)
 .endc

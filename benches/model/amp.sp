@@ -11,8 +11,9 @@ XBIAS vdd 0 ib ib_ldo ib_spare bias
 XDL ib_ldo ib_ldo 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDS ib_spare ib_spare 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
-* network with every port at its mean level, so X sits where it runs
-.param vmean = 0.44
+* network with every port at its mean level, half the ldo run's VREG, so X
+* sits where it runs
+.param vmean = {$LEVEL_VREG / 2}
 VP1 p1 0 dc {vmean} ac 0
 VP2 p2 0 dc {vmean} ac 0
 VP3 p3 0 dc {vmean} ac 0

@@ -11,14 +11,15 @@ model counter: phase edges of johnson6 and the drivers into the network
 Xampload ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 * The network hangs from the drivers through ammeters into X, which is held
-* at the lowpass's DC level so that the strings draw their operating current.
+* at the lowpass's DC level from the amp run so that the strings draw their
+* operating current.
 VM1 p1 n1 0
 VM2 p2 n2 0
 VM3 p3 n3 0
 VM4 p4 n4 0
 VM5 p5 n5 0
 Xnet 0 n1 n2 n3 n4 n5 x rnet
-VX x 0 dc 0.47
+VX x 0 dc $LEVEL_VX
 
 .save v(q1) v(q2) v(q3) v(q4) v(q5) v(p1) v(p2) v(p3) v(p4) v(p5) v(vreg) v(vdd)
 + i(vm1) i(vm2) i(vm3) i(vm4) i(vm5)

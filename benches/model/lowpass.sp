@@ -13,10 +13,10 @@ XBIAS vdd 0 ib ib_ldo ib_spare bias
 XDL ib_ldo ib_ldo 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDS ib_spare ib_spare 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
-* The network's fundamental, 0.45 V peak about VREG/2, through its Thevenin
-* resistance of 3.48 units (13.9 kOhm). A pure sine leaves only what the
-* amplifier adds.
-VNET xs 0 sin(0.44 0.45 1e6 1u)
+* The network's fundamental about VREG/2, both from the ldo and rnet runs,
+* through its Thevenin resistance of 3.48 units (13.9 kOhm). A pure sine
+* leaves only what the amplifier adds.
+VNET xs 0 sin({$LEVEL_VREG / 2} $LEVEL_DRIVE 1e6 1u)
 XRTH xs x 0 rppd w=1e-6 l=53.83e-6 m=1 b=0
 Xlpf vdd 0 ib vref x out lpf
 

@@ -13,9 +13,9 @@ XBIAS vdd 0 ib ib_ldo ib_spare bias
 XDL ib_ldo ib_ldo 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDS ib_spare ib_spare 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
-* Every port sits at the mean level through its source. The drivers'
-* on-resistance, 0.1% of a string, is left out.
-.param vmean = 0.44
+* Every port sits at the mean level, half the ldo run's VREG, through its
+* source. The drivers' on-resistance, 0.1% of a string, is left out.
+.param vmean = {$LEVEL_VREG / 2}
 VP1 p1 0 dc {vmean}
 VP2 p2 0 dc {vmean}
 VP3 p3 0 dc {vmean} ac 0

@@ -10,9 +10,9 @@ VP5 p5 0 dc {vreg} ac 0
 VX x 0 dc {vx} ac 0
 Xnet 0 p1 p2 p3 p4 p5 x rnet
 
-* regulated level, and X at the lowpass's DC level
-.param vreg = 0.88
-.param vx = 0.47
+* VREG of the ldo run, and X at the lowpass's DC level from the amp run
+.param vreg = $LEVEL_VREG
+.param vx = $LEVEL_VX
 
 .control
 * high state, every string from VREG into X

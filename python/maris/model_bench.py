@@ -51,14 +51,19 @@ def spice_number(text):
 
 # decks and runs
 
-def fill(name, folder, environment):
-    """Copy a block deck into the run folder with the corner's header and netlist."""
+def fill(name, folder, environment, levels=None):
+    """Copy a block deck into the run folder with the corner's header and netlist, and the levels of earlier block runs."""
     with open(os.path.join(DECKS, name + ".sp")) as handle:
         deck = handle.read()
     for token, value in (("$SIGNOFF_HEADER", environment["SIGNOFF_HEADER"]),
                          ("$SIGNOFF_NETLIST", environment["SIGNOFF_NETLIST"]),
                          ("$ROOT", ROOT)):
         deck = deck.replace(token, value)
+    for token, value in (levels or {}).items():
+        deck = deck.replace("$LEVEL_" + token, f"{value:.6g}")
+    unfilled = sorted(set(re.findall(r"\$LEVEL_\w+", deck)))
+    if unfilled:
+        raise BenchError(f"{name}: no level for {', '.join(unfilled)}")
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(deck)
@@ -331,9 +336,18 @@ def amplifier_parameters(folder, parts):
         if not lowpass[name] > 0:
             raise BenchError(f"amp: {name} measures {lowpass[name]}")
     response_frequency, (response,) = read_table(os.path.join(folder, "response.txt"), 1, True)
-    return ({"gain_dc": float(magnitude[0]), "gbw_hz": gbw, "vref_v": levels.get("v(vref)", 0.55)},
+    vref, vx = lowpass_levels(levels)
+    return ({"gain_dc": float(magnitude[0]), "gbw_hz": gbw, "vref_v": vref, "vx_v": vx},
             lowpass, {"frequency_hz": list(response_frequency),
                       "re": list(response.real), "im": list(response.imag)})
+
+
+def lowpass_levels(levels):
+    """VREF and X from the amp run's operating point, which must hold both."""
+    missing = [name for name in ("v(vref)", "v(x)") if name not in levels]
+    if missing:
+        raise BenchError(f"amp: no operating point for {', '.join(missing)}")
+    return levels["v(vref)"], levels["v(x)"]
 
 
 def distortion_parameters(folder):
@@ -360,6 +374,54 @@ def distortion_parameters(folder):
                    for order in orders}
     distortion = [coefficient[order] / coefficient[1] ** order for order in orders[1:]]
     return {"distortion_re": [d.real for d in distortion], "distortion_im": [d.imag for d in distortion]}
+
+
+def network_drive(vreg, conductances):
+    """Peak fundamental of the strings' Thevenin source: each port a square wave from 0 to VREG in its slot."""
+    conductances = np.asarray(conductances, dtype=float)
+    if len(conductances) != len(model.SLOTS) or vreg <= 0 or np.any(conductances <= 0):
+        raise BenchError("rnet: no conductance for every string, or no VREG")
+    phases = np.exp(2j * math.pi * np.array(model.SLOTS) / 12)
+    return float(2 / math.pi * vreg * abs(np.sum(conductances * phases)) / np.sum(conductances))
+
+
+def band_noise(frequency, density, low, high):
+    """RMS of a one-sided noise density over low to high, taken as a power law between points."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if low < frequency[0] or high > frequency[-1] or not low < high:
+        raise BenchError(f"noise: {low:g} to {high:g} Hz lies outside the {frequency[0]:g} to {frequency[-1]:g} Hz run")
+    if np.any(np.diff(frequency) <= 0) or np.any(power <= 0):
+        raise BenchError("noise: spectrum not increasing in frequency, or not positive")
+    inside = (frequency > low) & (frequency < high)
+    points = np.concatenate([[low], frequency[inside], [high]])
+    values = np.exp(np.interp(np.log(points), np.log(frequency), np.log(power)))
+    total = 0.0
+    for f1, f2, s1, s2 in zip(points[:-1], points[1:], values[:-1], values[1:]):
+        slope = math.log(s2 / s1) / math.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += s1 * f1 * math.log(f2 / f1)
+        else:
+            total += s1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return math.sqrt(total)
+
+
+def noise_estimates(frequency, density, fundamental_peak):
+    """Density at 1 MHz, band noise and the SNR each band gives."""
+    frequency = np.asarray(frequency, dtype=float)
+    at_1mhz = band_density(frequency, density, 1e6)
+    figures = {"noise_density_1mhz_estimate_nv_rthz": at_1mhz * 1e9}
+    for name, high in (("5mhz", 5e6), ("100mhz", 100e6)):
+        rms = band_noise(frequency, density, 1e4, high)
+        figures[f"noise_10khz_{name}_estimate_uvrms"] = rms * 1e6
+        figures[f"snr_10khz_{name}_estimate_db"] = 20 * math.log10(fundamental_peak / math.sqrt(2) / rms)
+    return figures
+
+
+def band_density(frequency, density, at):
+    if not frequency[0] <= at <= frequency[-1]:
+        raise BenchError(f"noise: {at:g} Hz lies outside the run")
+    return float(np.exp(np.interp(math.log(at), np.log(frequency), np.log(density))))
 
 
 def noise_parameters(folder):
@@ -454,19 +516,32 @@ def bench(folder, environment):
     with open(os.path.join(folder, "parts.spice"), "w") as handle:
         handle.write(parts_deck(parts))
 
-    # block runs
-    for name in ("ldo", "rnet", "amp", "noise", "lowpass", "counter"):
-        fill(name, folder, environment)
+    # Block runs in order, each taking VREG, X and the network's drive from
+    # the runs before it: VREG from the ldo, X from the lowpass around the
+    # amplifier, the drive from VREG and the strings' conductances.
+    levels = {}
+    fill("ldo", folder, environment)
+    costs["ldo"] = run(folder, "ldo")
+    regulator = regulator_parameters(folder)
+    levels["VREG"] = regulator["vreg_dc_v"]
+    fill("amp", folder, environment, levels)
+    costs["amp"] = run(folder, "amp")
+    amplifier, lowpass, response = amplifier_parameters(folder, parts)
+    levels["VX"] = amplifier.pop("vx_v")
+    fill("rnet", folder, environment, levels)
+    costs["rnet"] = run(folder, "rnet")
+    network = network_parameters(folder)
+    levels["DRIVE"] = network_drive(levels["VREG"], network["conductance_high_s"])
+    for name in ("noise", "lowpass", "counter"):
+        fill(name, folder, environment, levels)
         costs[name] = run(folder, name)
     counter = counter_parameters(folder, period)
-    regulator = regulator_parameters(folder)
-    amplifier, lowpass, response = amplifier_parameters(folder, parts)
     parameters = {
         "corner": environment["SIGNOFF_CORNER"],
         "period_s": period,
         "counter": counter["counter"],
         "drivers": counter["drivers"],
-        "network": network_parameters(folder),
+        "network": network,
         "regulator": {"vreg_v": counter["vreg_v"], **regulator},
         "lowpass": lowpass,
         "amplifier": {**amplifier, **distortion_parameters(folder)},
@@ -517,6 +592,10 @@ def bench(folder, environment):
         "model_lowpass_shape_error_db": shape_error,
         "model_vreg_ripple_mvpp": 1e3 * np.ptp(model.waveform(result["ripple"])),
     })
+    figures.update(noise_estimates(parameters["noise"]["frequency_hz"],
+                                   parameters["noise"]["output_v_per_rthz"], amplitudes[0]))
+    figures.update({"level_vreg_v": levels["VREG"], "level_vx_v": levels["VX"],
+                    "level_drive_v": levels["DRIVE"]})
     return figures, costs
 
 
