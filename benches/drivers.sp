@@ -10,6 +10,7 @@ CBYP vdd 0 200p
 VREFS vrefs 0 pwl(0 0 0.2u 0.55)
 RREF vrefs vref 1k
 Xbias vdd 0 ib_amp ib_ldo ib_iref bias
+* the amplifier's and iref's bias inputs, the diode unit of the hc bench
 Xampload ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 Xirefload ib_iref ib_iref 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 Xldo vdd 0 vref ib_ldo vreg ldo

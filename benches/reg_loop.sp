@@ -17,15 +17,18 @@ rreference reference vref 1k
 * its DC level through R2 from node A, where the amplifier keeps VREF.
 .subckt regulated vdd vref en vreg
 xbias vdd 0 ib_amp ib_ldo ib_iref bias
+* the amplifier's bias input, the diode unit of the hc bench
 xampload ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xldo vdd 0 vref ib_ldo vreg ldo
 xiref vdd 0 vref ib_iref pref iref
 xdac vdd 0 pref 0 0 0 0 vdd idac ring_dac
 xring vreg 0 idac en osc ring
 xshift vdd vreg 0 osc clk12 lshift
+* 30 fF of logic input on CLK12, as in the ring bench
 xclkload clk12 0 cap_cmim w=4.47e-6 l=4.47e-6 m=1
 xdrivers vdd vreg 0 vdd 0 0 vdd vdd p1 p2 p3 p4 p5 drivers
 xnet 0 p1 p2 p3 p4 p5 x rnet
+* the lowpass's C1 (9.58 pF) and R2 (40 kOhm)
 xlowpass_c1 x 0 cap_cmim w=79.5u l=79.5u m=1
 xlowpass_r2 x a 0 rppd w=1e-6 l=155.43e-6 m=1 b=0
 vlowpass a 0 dc 0.55
@@ -40,8 +43,9 @@ vlowpass a 0 dc 0.55
 
 * Ring stopped, its enable low. With the enable high the operating point
 * leaves the five starved stages at their switching threshold, where they
-* draw their starved current with both devices on. That stands for the ring
-* mid-edge, the largest small-signal load it puts on VREG while it runs.
+* draw their starved current with both devices on (0.444 V on every stage at
+* tt). That stands for the ring mid-edge, when every stage conducts, rather
+* than for its time average.
 xstopped vdd vref 0 vreg_stopped regulated
 iprobe_stopped 0 vreg_stopped dc 0 ac 1
 cbreak_stopped xstopped.xldo.feedback 0 1e-18

@@ -7,7 +7,7 @@ rsupply supply vdd 10
 vreference reference 0 pwl(0 0 {ramp} 0.55)
 rreference reference vref 1k
 
-* bias with the amplifier's diode load
+* bias, with the amplifier's bias input as a diode, and the ldo
 xbias vdd 0 ib_amp ib_ldo ib_iref bias
 vsense_amp ib_amp diode_amp 0
 xload_amp diode_amp diode_amp 0 0 sg13_lv_nmos w=2u l=2u ng=1
@@ -20,6 +20,7 @@ xdac vdd 0 pref 0 0 0 0 vdd idac ring_dac
 vsense_ring idac sense_ring 0
 xring vreg 0 sense_ring en osc ring
 xshift vdd vreg 0 osc clk12 lshift
+* 30 fF of logic input on CLK12, as in the ring bench
 xclkload clk12 0 cap_cmim w=4.47e-6 l=4.47e-6 m=1
 
 * The enable follows VREG, as in the macro, from ring_on on. The running
@@ -36,6 +37,7 @@ ben en 0 v = v(vreg) * v(gate)
 * node A, where the amplifier keeps VREF.
 xdrivers vdd vreg 0 vdd 0 0 vdd vdd p1 p2 p3 p4 p5 drivers
 xnet 0 p1 p2 p3 p4 p5 x rnet
+* the lowpass's C1 (9.58 pF) and R2 (40 kOhm)
 xlowpass_c1 x 0 cap_cmim w=79.5u l=79.5u m=1
 xlowpass_r2 x a 0 rppd w=1e-6 l=155.43e-6 m=1 b=0
 vlowpass a 0 pwl(0 0 {ramp} 0.55)

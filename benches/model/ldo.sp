@@ -17,6 +17,7 @@ Xldo vdd 0 vref ib_ldo vreg ldo
 * node A, where the amplifier keeps VREF.
 Xdrivers vdd vreg 0 vdd 0 0 vdd vdd p1 p2 p3 p4 p5 drivers
 Xnet 0 p1 p2 p3 p4 p5 x rnet
+* the lowpass's C1 (9.58 pF) and R2 (40 kOhm)
 XC1 x 0 cap_cmim w=79.5u l=79.5u m=1
 XR2 x a 0 rppd w=1e-6 l=155.43e-6 m=1 b=0
 VA a 0 dc 0.55
