@@ -22,8 +22,10 @@ xload clk12 0 cap_cmim w=4.47e-6 l=4.47e-6 m=1
 
 * enable at 1 us, code 0 until 5.1 us, then codes 1, 2, 15, 16, 29, 30 and 31 for 1.1 us each
 * Code 0 is held for 4 us more than the others because bias and iref settle slowest at ss_cold.
-ven ens 0 pwl 0 0 1u 0 1.002u 0.88
-ren ens en 1k
+* From 1 us on the enable follows VREG, to which the macro ties it.
+vgate gate 0 pwl 0 0 1u 0 1.002u 1
+ben en 0 v = v(vreg) * v(gate)
+
 .param hold=1.1u
 .param settle=4u
 .param vt={vdd}

@@ -20,7 +20,6 @@ RING_WINDOW_S = 0.8e-6
 RING_DUTY_CODE = 16
 
 # drivers bench: Q1..Q5 rise 30 degrees apart at 1 MHz, from the second period on
-DRIVERS_PERIOD_S = 1e-6
 DRIVERS_SHIFT_S = 1e-6 / 12
 DRIVERS_START_S = 1.4e-6
 DRIVERS_MEAN_S = (1.4e-6, 2.5e-6)
