@@ -145,7 +145,9 @@ Other targets:
 | `make logic` | Verilator testbench of trim_search against its reference model, then the Icarus reset test |
 | `make flow` | trim_search through the stock OpenROAD flow, routing violations and slack at the slow and fast corners |
 | `make layout` | the drawn cells from their Magic Tcl scripts |
-| `make model-sweep` | long records through the model (2000 mismatch draws, every trim code), written to doc/records/model_sweep.txt |
+| `make model-sweep` | long records through the model (2000 mismatch draws, every trim code, with the ring's frequencies from a ring run at tt), written to doc/records/model_sweep.txt |
+| `make early-reset` | the chip bench with RST_N released before VREG settles (tests/cases), whose reset margin must come out negative, written to doc/records/early_reset.txt |
+| `make crossings BENCH=amp_loop` | one bench at the four crossings of process, supply, temperature and passives beyond the sign-off corners (benches/crossings.toml), written to doc/records |
 | `make plots` | the datasheet's pictures from the run of `make test` and the layouts |
 
 Run the tests (this is what CI runs, after installing what it uses):
