@@ -1,6 +1,7 @@
 hc: counter, drivers, network and filter from a 12 MHz bench clock
 .include spice/johnson6.spice
 .include spice/lpf.spice
+.include spice/wires.spice
 
 * The thd row asks for the extracted drivers and network. signoff/maris.toml
 * names both layouts, so this bench takes their extracted netlists of the same
@@ -37,6 +38,7 @@ Xcount vdd 0 ck rn q1 q2 q3 q4 q5 q6 johnson6
 Xdrivers vdd vreg 0 q1 q2 q3 q4 q5 p1 p2 p3 p4 p5 drivers
 Xnet 0 p1 p2 p3 p4 p5 x rnet
 Xlpf vdd 0 ib_amp vref x out lpf
+Xwires 0 q1 q2 q3 q4 q5 p1 p2 p3 p4 p5 ib_amp ib_ldo path_wires
 
 * ADC input
 RADC out 0 50k

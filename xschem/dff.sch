@@ -255,3 +255,49 @@ N 2580 80 2580 85 {}
 N 2580 85 2510 85 {}
 N 2510 85 2510 300 {}
 N 2630 0 2680 0 {}
+C {sg13g2_pr/cap_cpara.sym} -200 680 0 0 {name=CWD model=cparasitic C=0.3f spiceprefix=X}
+C {lab_pin.sym} -200 650 0 0 {name=lcD lab=D}
+C {lab_pin.sym} -200 710 0 0 {name=lgD lab=VSS}
+T {2 um} -185 685 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 680 0 0 {name=CWM1 model=cparasitic C=0.9f spiceprefix=X}
+C {lab_pin.sym} 0 650 0 0 {name=lcM1 lab=m1}
+C {lab_pin.sym} 0 710 0 0 {name=lgM1 lab=VSS}
+T {6 um} 15 685 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 680 0 0 {name=CWM2 model=cparasitic C=0.9f spiceprefix=X}
+C {lab_pin.sym} 200 650 0 0 {name=lcM2 lab=m2}
+C {lab_pin.sym} 200 710 0 0 {name=lgM2 lab=VSS}
+T {6 um} 215 685 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 -120 0 0 {name=lwMK lab=mk}
+C {sg13g2_pr/cap_cpara.sym} 400 680 0 0 {name=CWMK model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 400 650 0 0 {name=lcMK lab=mk}
+C {lab_pin.sym} 400 710 0 0 {name=lgMK lab=VSS}
+T {3 um} 415 685 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 680 0 0 {name=CWS1 model=cparasitic C=0.9f spiceprefix=X}
+C {lab_pin.sym} 600 650 0 0 {name=lcS1 lab=s1}
+C {lab_pin.sym} 600 710 0 0 {name=lgS1 lab=VSS}
+T {6 um} 615 685 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 680 0 0 {name=CWQ model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} 800 650 0 0 {name=lcQ lab=Q}
+C {lab_pin.sym} 800 710 0 0 {name=lgQ lab=VSS}
+T {8 um} 815 685 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2100 -120 0 0 {name=lwSK lab=sk}
+C {sg13g2_pr/cap_cpara.sym} 1000 680 0 0 {name=CWSK model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 1000 650 0 0 {name=lcSK lab=sk}
+C {lab_pin.sym} 1000 710 0 0 {name=lgSK lab=VSS}
+T {4 um} 1015 685 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 680 0 0 {name=CWQB model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 1200 650 0 0 {name=lcQB lab=QB}
+C {lab_pin.sym} 1200 710 0 0 {name=lgQB lab=VSS}
+T {3 um} 1215 685 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 680 0 0 {name=CWCKB model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 1400 650 0 0 {name=lcCKB lab=CKB}
+C {lab_pin.sym} 1400 710 0 0 {name=lgCKB lab=VSS}
+T {10 um} 1415 685 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 680 0 0 {name=CWCKI model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 1600 650 0 0 {name=lcCKI lab=CKI}
+C {lab_pin.sym} 1600 710 0 0 {name=lgCKI lab=VSS}
+T {10 um} 1615 685 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 680 0 0 {name=CWRN model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} 1800 650 0 0 {name=lcRN lab=RN}
+C {lab_pin.sym} 1800 710 0 0 {name=lgRN lab=VSS}
+T {8 um} 1815 685 0 0 0.2 0.2 {}

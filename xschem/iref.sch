@@ -133,3 +133,62 @@ N 2060 -50 2000 -50 {}
 N 2060 -50 2180 -50 {}
 N 2000 -150 2000 -180 {}
 N 2000 -180 2000 -300 {}
+C {sg13g2_pr/cap_cpara.sym} -200 720 0 0 {name=CWIB model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} -200 690 0 0 {name=lcIB lab=IB}
+C {lab_pin.sym} -200 750 0 0 {name=lgIB lab=VSS}
+T {8 um} -185 725 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 120 0 0 {name=lwTAIL lab=tail}
+C {sg13g2_pr/cap_cpara.sym} 0 720 0 0 {name=CWTAIL model=cparasitic C=0.75f spiceprefix=X}
+C {lab_pin.sym} 0 690 0 0 {name=lcTAIL lab=tail}
+C {lab_pin.sym} 0 750 0 0 {name=lgTAIL lab=VSS}
+T {5 um} 15 725 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 -30 0 0 {name=lwLD lab=ld}
+C {sg13g2_pr/cap_cpara.sym} 200 720 0 0 {name=CWLD model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} 200 690 0 0 {name=lcLD lab=ld}
+C {lab_pin.sym} 200 750 0 0 {name=lgLD lab=VSS}
+T {8 um} 215 725 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 720 0 0 {name=CWG model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 400 690 0 0 {name=lcG lab=G}
+C {lab_pin.sym} 400 750 0 0 {name=lgG lab=VSS}
+T {20 um} 415 725 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 720 0 0 {name=CWVR model=cparasitic C=2.25f spiceprefix=X}
+C {lab_pin.sym} 600 690 0 0 {name=lcVR lab=VR}
+C {lab_pin.sym} 600 750 0 0 {name=lgVR lab=VSS}
+T {15 um} 615 725 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 720 0 0 {name=CWFB model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 800 690 0 0 {name=lcFB lab=FB}
+C {lab_pin.sym} 800 750 0 0 {name=lgFB lab=VSS}
+T {10 um} 815 725 0 0 0.2 0.2 {}
+C {lab_pin.sym} 760 10 0 0 {name=lwRZ lab=rz}
+C {sg13g2_pr/cap_cpara.sym} 1000 720 0 0 {name=CWRZ model=cparasitic C=0.75f spiceprefix=X}
+C {lab_pin.sym} 1000 690 0 0 {name=lcRZ lab=rz}
+C {lab_pin.sym} 1000 750 0 0 {name=lgRZ lab=VSS}
+T {5 um} 1015 725 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 220 0 0 {name=lwR1 lab=r1}
+C {sg13g2_pr/cap_cpara.sym} 1200 720 0 0 {name=CWR1 model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 1200 690 0 0 {name=lcR1 lab=r1}
+C {lab_pin.sym} 1200 750 0 0 {name=lgR1 lab=VSS}
+T {3 um} 1215 725 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 300 0 0 {name=lwR2 lab=r2}
+C {sg13g2_pr/cap_cpara.sym} 1400 720 0 0 {name=CWR2 model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 1400 690 0 0 {name=lcR2 lab=r2}
+C {lab_pin.sym} 1400 750 0 0 {name=lgR2 lab=VSS}
+T {3 um} 1415 725 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 380 0 0 {name=lwR3 lab=r3}
+C {sg13g2_pr/cap_cpara.sym} 1600 720 0 0 {name=CWR3 model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 1600 690 0 0 {name=lcR3 lab=r3}
+C {lab_pin.sym} 1600 750 0 0 {name=lgR3 lab=VSS}
+T {3 um} 1615 725 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1800 -120 0 0 {name=lwCD lab=cd}
+C {sg13g2_pr/cap_cpara.sym} 1800 720 0 0 {name=CWCD model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} 1800 690 0 0 {name=lcCD lab=cd}
+C {lab_pin.sym} 1800 750 0 0 {name=lgCD lab=VSS}
+T {8 um} 1815 725 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 720 0 0 {name=CWPREF model=cparasitic C=4.5f spiceprefix=X}
+C {lab_pin.sym} 2000 690 0 0 {name=lcPREF lab=PREF}
+C {lab_pin.sym} 2000 750 0 0 {name=lgPREF lab=VSS}
+T {30 um} 2015 725 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2200 720 0 0 {name=CWVREF model=cparasitic C=0.75f spiceprefix=X}
+C {lab_pin.sym} 2200 690 0 0 {name=lcVREF lab=VREF}
+C {lab_pin.sym} 2200 750 0 0 {name=lgVREF lab=VSS}
+T {5 um} 2215 725 0 0 0.2 0.2 {}

@@ -87,26 +87,27 @@ for equal drive} 2700 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 260 0 0 {name=MNS5 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NMOS starve source, 1:1
 copy of the diode} 2700 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 260 0 0 {name=MCN[4] l=1u w=3.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 260 0 0 {name=MCN[4] l=1u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stage loads are gate capacitors,
 not MIM. Their charge over a
 swing falls as Vth rises, which
-offsets the slow corners. Sized for
-13.2 MHz at code 16 at tt, so code 29
-stays 8% above 12 MHz at ss_cold,
-about four sigma of ring mismatch.} 435 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 260 0 0 {name=MCN[3] l=1u w=3.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 260 0 0 {name=MCN[2] l=1u w=3.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2350 260 0 0 {name=MCN[1] l=1u w=3.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 260 0 0 {name=MCN[0] l=1u w=3.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=MCP[4] l=1u w=7.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+offsets the slow corners. Sized with
+the stage wires for 13.4 MHz at code
+16 at tt, so code 29 stays 9% above
+12 MHz at ss_cold, about four sigma
+of ring mismatch.} 435 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 260 0 0 {name=MCN[3] l=1u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 260 0 0 {name=MCN[2] l=1u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2350 260 0 0 {name=MCN[1] l=1u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 260 0 0 {name=MCN[0] l=1u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=MCP[4] l=1u w=7.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {PMOS half of the load,
 about twice the NMOS area
 for equal charge} 435 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -250 0 0 {name=MCP[3] l=1u w=7.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -250 0 0 {name=MCP[2] l=1u w=7.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -250 0 0 {name=MCP[1] l=1u w=7.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -250 0 0 {name=MCP[0] l=1u w=7.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -250 0 0 {name=MCP[3] l=1u w=7.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -250 0 0 {name=MCP[2] l=1u w=7.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -250 0 0 {name=MCP[1] l=1u w=7.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -250 0 0 {name=MCP[0] l=1u w=7.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3250 -130 0 0 {name=MPB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {output buffer, a small
 load on the last stage} 3290 -270 0 0 0.2 0.2 {}
@@ -315,3 +316,98 @@ N 3530 90 3530 400 {}
 N 3530 -100 3530 -40 {}
 N 3530 -40 3530 30 {}
 N 3530 -40 3700 -40 {}
+C {sg13g2_pr/cap_cpara.sym} -900 600 0 0 {name=CWID model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} -900 570 0 0 {name=lcID lab=IDAC}
+C {lab_pin.sym} -900 630 0 0 {name=lgID lab=VSS}
+T {40 um} -885 605 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -700 600 0 0 {name=CWPB model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} -700 570 0 0 {name=lcPB lab=PBIAS}
+C {lab_pin.sym} -700 630 0 0 {name=lgPB lab=VSS}
+T {40 um} -685 605 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -100 0 0 {name=lwO1 lab=o1}
+C {sg13g2_pr/cap_cpara.sym} -500 600 0 0 {name=CWO1 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} -500 570 0 0 {name=lcO1 lab=o1}
+C {lab_pin.sym} -500 630 0 0 {name=lgO1 lab=VSS}
+T {10 um} -485 605 0 0 0.2 0.2 {}
+C {lab_pin.sym} 670 -100 0 0 {name=lwO2 lab=o2}
+C {sg13g2_pr/cap_cpara.sym} -300 600 0 0 {name=CWO2 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} -300 570 0 0 {name=lcO2 lab=o2}
+C {lab_pin.sym} -300 630 0 0 {name=lgO2 lab=VSS}
+T {10 um} -285 605 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 -100 0 0 {name=lwO3 lab=o3}
+C {sg13g2_pr/cap_cpara.sym} -100 600 0 0 {name=CWO3 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} -100 570 0 0 {name=lcO3 lab=o3}
+C {lab_pin.sym} -100 630 0 0 {name=lgO3 lab=VSS}
+T {10 um} -85 605 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1970 -100 0 0 {name=lwO4 lab=o4}
+C {sg13g2_pr/cap_cpara.sym} 100 600 0 0 {name=CWO4 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 100 570 0 0 {name=lcO4 lab=o4}
+C {lab_pin.sym} 100 630 0 0 {name=lgO4 lab=VSS}
+T {10 um} 115 605 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 600 0 0 {name=CWO5 model=cparasitic C=1.8f spiceprefix=X}
+C {lab_pin.sym} 300 570 0 0 {name=lcO5 lab=N5}
+C {lab_pin.sym} 300 630 0 0 {name=lgO5 lab=VSS}
+T {12 um} 315 605 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -220 0 0 {name=lwSP1 lab=sp1}
+C {sg13g2_pr/cap_cpara.sym} 500 600 0 0 {name=CWSP1 model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 500 570 0 0 {name=lcSP1 lab=sp1}
+C {lab_pin.sym} 500 630 0 0 {name=lgSP1 lab=VSS}
+T {3 um} 515 605 0 0 0.2 0.2 {}
+C {lab_pin.sym} 670 -220 0 0 {name=lwSP2 lab=sp2}
+C {sg13g2_pr/cap_cpara.sym} 700 600 0 0 {name=CWSP2 model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 700 570 0 0 {name=lcSP2 lab=sp2}
+C {lab_pin.sym} 700 630 0 0 {name=lgSP2 lab=VSS}
+T {3 um} 715 605 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 -220 0 0 {name=lwSP3 lab=sp3}
+C {sg13g2_pr/cap_cpara.sym} 900 600 0 0 {name=CWSP3 model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 900 570 0 0 {name=lcSP3 lab=sp3}
+C {lab_pin.sym} 900 630 0 0 {name=lgSP3 lab=VSS}
+T {3 um} 915 605 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1970 -220 0 0 {name=lwSP4 lab=sp4}
+C {sg13g2_pr/cap_cpara.sym} 1100 600 0 0 {name=CWSP4 model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 1100 570 0 0 {name=lcSP4 lab=sp4}
+C {lab_pin.sym} 1100 630 0 0 {name=lgSP4 lab=VSS}
+T {3 um} 1115 605 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2620 -220 0 0 {name=lwSP5 lab=sp5}
+C {sg13g2_pr/cap_cpara.sym} 1300 600 0 0 {name=CWSP5 model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 1300 570 0 0 {name=lcSP5 lab=sp5}
+C {lab_pin.sym} 1300 630 0 0 {name=lgSP5 lab=VSS}
+T {3 um} 1315 605 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 190 0 0 {name=lwSN1 lab=sn1}
+C {sg13g2_pr/cap_cpara.sym} 1500 600 0 0 {name=CWSN1 model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 1500 570 0 0 {name=lcSN1 lab=sn1}
+C {lab_pin.sym} 1500 630 0 0 {name=lgSN1 lab=VSS}
+T {3 um} 1515 605 0 0 0.2 0.2 {}
+C {lab_pin.sym} 670 90 0 0 {name=lwSN2 lab=sn2}
+C {sg13g2_pr/cap_cpara.sym} 1700 600 0 0 {name=CWSN2 model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 1700 570 0 0 {name=lcSN2 lab=sn2}
+C {lab_pin.sym} 1700 630 0 0 {name=lgSN2 lab=VSS}
+T {3 um} 1715 605 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 90 0 0 {name=lwSN3 lab=sn3}
+C {sg13g2_pr/cap_cpara.sym} 1900 600 0 0 {name=CWSN3 model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 1900 570 0 0 {name=lcSN3 lab=sn3}
+C {lab_pin.sym} 1900 630 0 0 {name=lgSN3 lab=VSS}
+T {3 um} 1915 605 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1970 90 0 0 {name=lwSN4 lab=sn4}
+C {sg13g2_pr/cap_cpara.sym} 2100 600 0 0 {name=CWSN4 model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 2100 570 0 0 {name=lcSN4 lab=sn4}
+C {lab_pin.sym} 2100 630 0 0 {name=lgSN4 lab=VSS}
+T {3 um} 2115 605 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2620 90 0 0 {name=lwSN5 lab=sn5}
+C {sg13g2_pr/cap_cpara.sym} 2300 600 0 0 {name=CWSN5 model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 2300 570 0 0 {name=lcSN5 lab=sn5}
+C {lab_pin.sym} 2300 630 0 0 {name=lgSN5 lab=VSS}
+T {3 um} 2315 605 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3270 -100 0 0 {name=lwOB lab=ob}
+C {sg13g2_pr/cap_cpara.sym} 2500 600 0 0 {name=CWOB model=cparasitic C=0.3f spiceprefix=X}
+C {lab_pin.sym} 2500 570 0 0 {name=lcOB lab=ob}
+C {lab_pin.sym} 2500 630 0 0 {name=lgOB lab=VSS}
+T {2 um} 2515 605 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2700 600 0 0 {name=CWOUT model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 2700 570 0 0 {name=lcOUT lab=OSC}
+C {lab_pin.sym} 2700 630 0 0 {name=lgOUT lab=VSS}
+T {3 um} 2715 605 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 600 0 0 {name=CWEN model=cparasitic C=0.75f spiceprefix=X}
+C {lab_pin.sym} 2900 570 0 0 {name=lcEN lab=EN}
+C {lab_pin.sym} 2900 630 0 0 {name=lgEN lab=VSS}
+T {5 um} 2915 605 0 0 0.2 0.2 {}

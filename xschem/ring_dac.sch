@@ -201,3 +201,81 @@ N 2680 100 3060 100 {}
 N 3060 100 3440 100 {}
 N 3440 100 3820 100 {}
 N 3820 100 4000 100 {}
+C {sg13g2_pr/cap_cpara.sym} -200 440 0 0 {name=CWT0 model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} -200 410 0 0 {name=lcT0 lab=T0}
+C {lab_pin.sym} -200 470 0 0 {name=lgT0 lab=VSS}
+T {3 um} -185 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 440 0 0 {name=CWT1 model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 0 410 0 0 {name=lcT1 lab=T1}
+C {lab_pin.sym} 0 470 0 0 {name=lgT1 lab=VSS}
+T {3 um} 15 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 440 0 0 {name=CWT2 model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 200 410 0 0 {name=lcT2 lab=T2}
+C {lab_pin.sym} 200 470 0 0 {name=lgT2 lab=VSS}
+T {3 um} 215 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 440 0 0 {name=CWT3 model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 400 410 0 0 {name=lcT3 lab=T3}
+C {lab_pin.sym} 400 470 0 0 {name=lgT3 lab=VSS}
+T {3 um} 415 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 440 0 0 {name=CWT4 model=cparasitic C=0.45f spiceprefix=X}
+C {lab_pin.sym} 600 410 0 0 {name=lcT4 lab=T4}
+C {lab_pin.sym} 600 470 0 0 {name=lgT4 lab=VSS}
+T {3 um} 615 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 440 0 0 {name=CWTB0 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 800 410 0 0 {name=lcTB0 lab=TB0}
+C {lab_pin.sym} 800 470 0 0 {name=lgTB0 lab=VSS}
+T {4 um} 815 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 440 0 0 {name=CWTB1 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 1000 410 0 0 {name=lcTB1 lab=TB1}
+C {lab_pin.sym} 1000 470 0 0 {name=lgTB1 lab=VSS}
+T {4 um} 1015 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 440 0 0 {name=CWTB2 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 1200 410 0 0 {name=lcTB2 lab=TB2}
+C {lab_pin.sym} 1200 470 0 0 {name=lgTB2 lab=VSS}
+T {4 um} 1215 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 440 0 0 {name=CWTB3 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 1400 410 0 0 {name=lcTB3 lab=TB3}
+C {lab_pin.sym} 1400 470 0 0 {name=lgTB3 lab=VSS}
+T {4 um} 1415 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 440 0 0 {name=CWTB4 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 1600 410 0 0 {name=lcTB4 lab=TB4}
+C {lab_pin.sym} 1600 470 0 0 {name=lgTB4 lab=VSS}
+T {4 um} 1615 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 440 0 0 {name=CWPREF model=cparasitic C=6.75f spiceprefix=X}
+C {lab_pin.sym} 1800 410 0 0 {name=lcPREF lab=PREF}
+C {lab_pin.sym} 1800 470 0 0 {name=lgPREF lab=VSS}
+T {45 um} 1815 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 440 0 0 {name=CWIDAC model=cparasitic C=3.75f spiceprefix=X}
+C {lab_pin.sym} 2000 410 0 0 {name=lcIDAC lab=IDAC}
+C {lab_pin.sym} 2000 470 0 0 {name=lgIDAC lab=VSS}
+T {25 um} 2015 445 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1920 -120 0 0 {name=lwUO lab=uo}
+C {sg13g2_pr/cap_cpara.sym} 2200 440 0 0 {name=CWUO model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2200 410 0 0 {name=lcUO lab=uo}
+C {lab_pin.sym} 2200 470 0 0 {name=lgUO lab=VSS}
+T {20 um} 2215 445 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2300 -120 0 0 {name=lwU0 lab=u0}
+C {sg13g2_pr/cap_cpara.sym} 2400 440 0 0 {name=CWU0 model=cparasitic C=0.75f spiceprefix=X}
+C {lab_pin.sym} 2400 410 0 0 {name=lcU0 lab=u0}
+C {lab_pin.sym} 2400 470 0 0 {name=lgU0 lab=VSS}
+T {5 um} 2415 445 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2680 -120 0 0 {name=lwU1 lab=u1}
+C {sg13g2_pr/cap_cpara.sym} 2600 440 0 0 {name=CWU1 model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} 2600 410 0 0 {name=lcU1 lab=u1}
+C {lab_pin.sym} 2600 470 0 0 {name=lgU1 lab=VSS}
+T {8 um} 2615 445 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3060 -120 0 0 {name=lwU2 lab=u2}
+C {sg13g2_pr/cap_cpara.sym} 2800 440 0 0 {name=CWU2 model=cparasitic C=1.8f spiceprefix=X}
+C {lab_pin.sym} 2800 410 0 0 {name=lcU2 lab=u2}
+C {lab_pin.sym} 2800 470 0 0 {name=lgU2 lab=VSS}
+T {12 um} 2815 445 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3440 -120 0 0 {name=lwU3 lab=u3}
+C {sg13g2_pr/cap_cpara.sym} 3000 440 0 0 {name=CWU3 model=cparasitic C=2.4f spiceprefix=X}
+C {lab_pin.sym} 3000 410 0 0 {name=lcU3 lab=u3}
+C {lab_pin.sym} 3000 470 0 0 {name=lgU3 lab=VSS}
+T {16 um} 3015 445 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3820 -120 0 0 {name=lwU4 lab=u4}
+C {sg13g2_pr/cap_cpara.sym} 3200 440 0 0 {name=CWU4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 3200 410 0 0 {name=lcU4 lab=u4}
+C {lab_pin.sym} 3200 470 0 0 {name=lgU4 lab=VSS}
+T {20 um} 3215 445 0 0 0.2 0.2 {}
