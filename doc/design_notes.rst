@@ -216,6 +216,21 @@ Ring frequency under mismatch
    to 2.23%. The cost is the untrimmed frequency without CLK4M, 1.103
    MHz at tt, which no row covers.
 
+Stage loads with the wires inside the ring
+   The ring, the DAC, iref and the flip-flops now carry the routes inside
+   them at 0.15 fF/um (see "Floorplan"), which puts 1.5 fF on each stage
+   output of the ring. With the 3.7 and 7.3 um loads kept, code 16 fell
+   from 13.24 to 13.04 MHz at tt and code 29 at ss_cold from 13.03 to
+   12.78 MHz, only 6.5% above 12 MHz (ring at tt, ss_cold and ff_hot,
+   2026-12-21). The loads are now 3.6 and 7.1 um. That gives 13.43 MHz at
+   code 16 at tt, 13.14 MHz at code 29 at ss_cold (9.5% above 12 MHz) and
+   10.66 MHz at code 2 at ff_hot (11.2% below it), so both ends keep about
+   four sigma of the ring's mismatch. The largest step is 2.15, 2.11 and
+   2.37% and the duty cycle 50.3, 49.8 and 50.0% (tt, ss_cold, ff_hot).
+   Code 16 at ss_cold and ff_hot is 0.822 and 1.046 of tt. Untrimmed,
+   without CLK4M, the sine now runs at 1.119 MHz at tt. The crossings
+   were not rerun.
+
 iref loop cannot be opened at its ports
    A small rppd (RTEST) sits between the resistor node and the amplifier
    input, and iref_loop injects an AC current there, which equals a series
@@ -263,6 +278,26 @@ Counter clock buffers shared
    and ss_cold, which takes the counter from 166 to 146 transistors. hc at
    tt gave -59.57 dBc and 406.7 mVpp afterwards (2026-12-21) against -59.53
    and 406.7 before.
+
+Correction gate off the driven phases
+   The gate for D2 took Q1 and Q3, so those two phases carried a gate
+   input more than Q2, Q4 and Q5, and a dummy buffer on Q6 balanced no
+   driven phase. The gate is now one AOI stage, D2 = NOT(QB1 | (QB3 & Q6)),
+   which is the same function as Q1 & (Q3 | QB6). QB is a separate
+   inverter off Q inside dff, and loading it with the gate's input, a D
+   input and 8.1 fF moved Q by under 1 ps at ss_cold (scratch pair of
+   flip-flops, one QB loaded). Q1 feeds no flip-flop, so it gets a copy of
+   a flip-flop's master latch (dff_master in johnson6) as the D input that
+   Q2 to Q5 each see, and the Q6 buffer is gone. The counter has 152
+   transistors instead of 146.
+
+   In a scratch deck of johnson6 into the drivers at ss_cold with a 20 MHz
+   clock, Q1 to Q5 switch 330.2 to 330.4 ps after the clock rising and
+   378.2 to 380.3 ps falling, against 331.8 to 339.7 and 377.1 to 392.0 ps
+   with the old gate (Q3 slowest). From reset the counter went through
+   the 12 legal states with no illegal one in 40 clocks. An enumeration of
+   the gate's logic over all 64 states shows that every state reaches the
+   12-state cycle within 19 clocks.
 
 Transient stalls at a relative tolerance of 1e-3
    To shorten the chip run we tried reltol = 1e-3, which left the THD of hc

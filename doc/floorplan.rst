@@ -215,3 +215,59 @@ Inside ring, ring_dac, iref and dff, every net that runs between devices
 carries its route at the same rate, with the length beside it in the
 schematic. The node between two devices of a series stack shares their
 diffusion and carries none.
+
+What the loads moved
+~~~~~~~~~~~~~~~~~~~~
+
+The table compares the CI run of 7ee678d (stock ngspice) with runs of
+``signoff sim`` on the design with the wire loads, the rebuilt correction
+gate and the ring's 3.6 and 7.1 um stage loads (faster ngspice build, one
+core each, 2026-12-21). Newton iterations do not depend on the build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - Before
+     - After
+     - Iterations before, after
+   * - chip, tt
+     - frequency error %, code, mVpp, THD dBc, spur dBc, uW
+     - 0.09, 10, 401.9, -63.11, -55.70, 252.2
+     - 1.30, 10, 401.5, -63.33, -55.57, 252.5
+     - 750,632, 754,009
+   * - chip, ss_cold
+     - frequency error %, code, mVpp, THD dBc, spur dBc
+     - 0.36, 23, 390.7, -67.23, -56.97
+     - 0.08, 22, 391.2, -67.10, -57.11
+     - 809,420, 794,330
+   * - chip, ff_hot
+     - frequency error %, code, mVpp, THD dBc, spur dBc
+     - 0.77, 9, 404.0, -59.65, -54.90
+     - 0.47, 8, 404.0, -59.50, -55.12
+     - 743,767, 739,707
+   * - hc, tt, ss_cold, ff_hot
+     - THD dBc
+     - -62.13, -66.31, -58.60
+     - -62.13, -66.32, -58.57
+     - 36,632, 36,779, 36,882 and 36,060, 37,039, 36,368
+   * - hc, tt, 30 mismatch samples
+     - worst THD dBc (range)
+     - -61.73 (-62.57 to -61.73)
+     - -61.82 (-62.72 to -61.82)
+     - 1,099,344 and 1,085,159 in all
+   * - ring, tt, ss_cold, ff_hot
+     - largest step %
+     - 2.17, 2.11, 2.37
+     - 2.15, 2.11, 2.37
+     - 134,486, 128,261, 148,092 and 136,520, 128,753, 149,865
+   * - model, tt
+     - THD against hc, dB
+     - 0.26
+     - 0.25
+     -
+
+The tt run lands 1.3% fast on code 10, where the ring now runs 1.4%
+faster than before. The search counts 72 edges in 3 us at 12 MHz, so one
+edge is 1.4%, and a code 1.3% fast lies within one count of the target.
