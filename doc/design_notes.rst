@@ -224,12 +224,15 @@ Stage loads with the wires inside the ring
    12.78 MHz, only 6.5% above 12 MHz (ring at tt, ss_cold and ff_hot,
    2026-12-21). The loads are now 3.6 and 7.1 um. That gives 13.43 MHz at
    code 16 at tt, 13.14 MHz at code 29 at ss_cold (9.5% above 12 MHz) and
-   10.66 MHz at code 2 at ff_hot (11.2% below it), so both ends keep about
-   four sigma of the ring's mismatch. The largest step is 2.15, 2.11 and
+   10.66 MHz at code 2 at ff_hot (11.2% below it), so both ends keep more
+   than four sigma of the ring's mismatch. The largest step is 2.15, 2.11 and
    2.37% and the duty cycle 50.3, 49.8 and 50.0% (tt, ss_cold, ff_hot).
    Code 16 at ss_cold and ff_hot is 0.822 and 1.046 of tt. Untrimmed,
-   without CLK4M, the sine now runs at 1.119 MHz at tt. The crossings
-   were not rerun.
+   without CLK4M, the sine now runs at 1.119 MHz at tt. Ten mismatch
+   samples at tt spread code 16 from 12.76 to 13.67 MHz, a sigma of 2.2%
+   as before, with sigmas of 2.0% at code 29 and 2.4% at code 2 and a
+   largest step of 2.12 to 2.23% (ring, --samples 10, 2026-12-21). The
+   crossings were not rerun.
 
 iref loop cannot be opened at its ports
    A small rppd (RTEST) sits between the resistor node and the amplifier
