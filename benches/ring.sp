@@ -1,4 +1,5 @@
 * MARIS clock generation: bias, iref, ldo, ring_dac, ring and lshift from a supply ramp
+.include spice/wires.spice
 
 * supply with its source resistance and bypass, and the reference
 vdd vdds 0 pwl 0 0 200n {vdd}
@@ -19,6 +20,7 @@ vsense vreg vreg_ring 0
 xring vreg_ring 0 idac en osc ring
 xshift vdd vreg 0 osc clk12 lshift
 xload clk12 0 cap_cmim w=4.47e-6 l=4.47e-6 m=1
+xwires 0 ib_iref pref idac osc clock_wires
 
 * enable at 1 us, code 0 until 5.1 us, then codes 1, 2, 15, 16, 29, 30 and 31 for 1.1 us each
 * Code 0 is held for 4 us more than the others because bias and iref settle slowest at ss_cold.

@@ -26,8 +26,7 @@ XCBA IB_AMP VSS cparasitic C=49.5f
 XCBL IB_LDO VSS cparasitic C=1.2f
 .ends path_wires
 
-* Clock path. The ring testbench places its cells without the macro, so it
-* carries none of these.
+* Clock path, placed by maris and by the ring testbench
 .subckt clock_wires VSS IB_IREF PREF IDAC OSC
 
 * bias to iref 22 um, iref to DAC 15 um, DAC to ring 11 um, ring to level shifter 17 um

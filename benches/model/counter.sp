@@ -2,6 +2,7 @@ model counter: phase edges of johnson6 and the drivers into the network
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/johnson6.spice
+.include $ROOT/spice/wires.spice
 
 * Supply, reference, bench clock, reset, bias, ldo, counter and drivers are
 * the lines of the hc bench, copied by the command, so both see the same edges.

@@ -26,7 +26,7 @@ HC_PERIODS = 4
 
 # lines of hc that the counter deck shares, by element name
 HC_SOURCE = ("vsup", "rsup", "cbyp", "vrefs", "rref", "vclk", "rclk", "vmark", "rmark",
-             "vrst", "rrst", "xbias", "xspare", "xldo", "xcount", "xdrivers")
+             "vrst", "rrst", "xbias", "xspare", "xldo", "xcount", "xdrivers", "xwires")
 
 # One counter period inside the counter deck's run, clear of every clock edge
 WINDOW_S = (2.96e-6, 3.96e-6)
