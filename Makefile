@@ -111,14 +111,15 @@ early-reset: netlists layout
 	  doc/records/early_reset.txt --commit "$(RECORD_COMMIT)" --command "make early-reset"
 
 # One bench at the four crossings that the specification's ranges allow
-# beyond the sign-off corners, outside CI: make crossings BENCH=amp_loop
+# beyond the sign-off corners, without mismatch, outside CI:
+# make crossings BENCH=amp_loop
 CROSSINGS := ss_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs
 
 crossings: netlists layout
 	@mkdir -p doc/records build/crossings
 	@{ echo "# $(BENCH) at the crossings of benches/crossings.toml, written by make crossings BENCH=$(BENCH) at commit $(RECORD_COMMIT)"; \
 	  for corner in $(CROSSINGS); do \
-	    signoff sim benches/crossings.toml $(BENCH) --corner $$corner --out build/crossings/$(BENCH)_$$corner \
+	    signoff sim benches/crossings.toml $(BENCH) --corner $$corner --samples 0 --out build/crossings/$(BENCH)_$$corner \
 	      >build/crossings/$(BENCH)_$$corner.txt || { cat build/crossings/$(BENCH)_$$corner.txt >&2; exit 1; }; \
 	    grep -v "^Not a sign-off" build/crossings/$(BENCH)_$$corner.txt; \
 	  done; } >build/crossings/$(BENCH).txt
