@@ -27,6 +27,14 @@ def test_ring_frequencies_read_back(tmp_path):
     assert measured[0] == pytest.approx(9.93e6)
 
 
+def test_ring_frequencies_from_the_post_script(tmp_path):
+    # the ring bench's figures come from its post script, beside the deck's log
+    (tmp_path / "run.log").write_text("Transient iterations = 134486\n")
+    (tmp_path / "post.log").write_text(RING_LOG.replace("Transient iterations = 134486\n", ""))
+    measured = model_sweep.ring_frequencies(str(tmp_path))
+    assert measured[29] == pytest.approx(16.1e6)
+
+
 def test_codes_between_measured_ones_lie_on_a_line(tmp_path):
     frequencies = model_sweep.code_frequencies(model_sweep.ring_frequencies(ring_run(tmp_path)))
     assert len(frequencies) == 32

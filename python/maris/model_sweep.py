@@ -110,10 +110,10 @@ def mismatch_sweep(parameters, draws, seed, sigma):
 # ring frequencies from a ring run
 
 def ring_frequencies(run):
-    """Ring frequency in Hz at each code that the ring bench measures, from its run log."""
+    """Ring frequency in Hz at each code that the ring bench measures, from its run's logs."""
     log = os.path.join(run, "run.log")
     try:
-        figures = results.printed_figures(log)
+        figures = results.run_figures(log)
     except OSError as error:
         raise SweepError(f"cannot read the ring run {log}: {error.strerror}") from None
     measured = {}

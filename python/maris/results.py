@@ -162,6 +162,15 @@ def printed_figures(log):
         return dict(FIGURE.findall(handle.read()))
 
 
+def run_figures(log):
+    """Figures of one run: the deck's in run.log and its post script's in post.log beside it."""
+    figures = printed_figures(log)
+    post = os.path.join(os.path.dirname(log), "post.log")
+    if os.path.exists(post):
+        figures.update(printed_figures(post))
+    return figures
+
+
 def write_record(folder, bench, output, commit, command):
     """Figures and run cost of each run of one bench, with the commit and command that made them."""
     runs = [(run, log) for label, run, log, kind in run_logs(folder) if label == bench and kind == "deck"]
@@ -170,11 +179,7 @@ def write_record(folder, bench, output, commit, command):
     lines = [f"{bench}: figures and run cost, from commit {commit} by `{command}`",
              f"ngspice {ngspice_build()}", ""]
     for run, log in runs:
-        # the deck's figures are in run.log and those of its post script in post.log
-        figures = printed_figures(log)
-        post = os.path.join(os.path.dirname(log), "post.log")
-        if os.path.exists(post):
-            figures.update(printed_figures(post))
+        figures = run_figures(log)
         usage = run_usage(log)
         if not figures:
             raise ValueError(f"{log} prints no figure")
