@@ -88,8 +88,8 @@ flow:
 # bench and the ring's frequencies from one ring run at tt: 2000 mismatch draws
 # of the units and the trim code's range.
 MODEL_CONFIG ?= signoff/maris.toml
-# commit named in the records, taken when make starts
-RECORD_COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --quiet HEAD -- 2>/dev/null || echo " with local changes")
+# commit named in the records, taken when make starts; documents do not count as changes
+RECORD_COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --quiet HEAD -- . ":(exclude)doc" 2>/dev/null || echo " with local changes")
 .PHONY: model-sweep
 
 model-sweep: netlists layout
