@@ -40,7 +40,7 @@ XMP3 D2 Q6 pm VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 XD1 VDD VSS Q1 ckb cki RN dff_master
 
 * wire loads of the nets between the flip-flops, 0.15 fF per um of route
-* (design notes, "Floorplan")
+* (design notes, "Floorplan and wire loads")
 * clock and reset spines along the row, 75 um
 XCKB ckb VSS cparasitic C=11.25f
 XCKI cki VSS cparasitic C=11.25f

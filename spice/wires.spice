@@ -1,5 +1,5 @@
 * Wire loads of the nets between cells, 0.15 fF per um of route, with the
-* route lengths of the floorplan (design notes, "Floorplan")
+* route lengths of the floorplan (design notes, "Floorplan and wire loads")
 
 * Counter to drivers, drivers to the network and the bias lines of the
 * harmonic-cancellation path. maris and the hc testbench both place this one
