@@ -477,7 +477,33 @@ to 1 in any deck with an A device. Recorded attempts on whole runs at tt:
 ngspice cannot change reltol within a running transient. A release of
 COUNT_RN synchronised to CLK12 is the next attempt.
 
-@CROSSINGS@
+Crossings
+---------
+
+Each block's shortest bench runs outside CI at the four crossings that the
+specification's ranges allow beyond the sign-off corners: ss_cold and
+ff_hot each at the other end of the supply, and the passives against the
+transistors (ss, -20 C, 1.08 V with bcs passives, and ff, 85 C, 1.32 V with
+wcs). ``make crossings BENCH=NAME`` writes doc/records/crossings_NAME.txt.
+Every row holds at every crossing (records of commit 8b5ff4e).
+
+=========  =============================  ==============================  ==============================  =============================
+Bench      ss, -20 C, 1.32 V              ff, 85 C, 1.08 V                ss, -20 C, 1.08 V, bcs          ff, 85 C, 1.32 V, wcs
+=========  =============================  ==============================  ==============================  =============================
+amp_loop   69.5 deg, 21.3 dB, 71 uA       57.4 deg, 28.2 dB, 125 uA       63.1 deg, 26.8 dB, 79 uA        64.0 deg, 22.7 dB, 109 uA
+reg_loop   66.2 deg, 91.8 Ohm             77.7 deg, 103.8 Ohm             73.9 deg, 104.2 Ohm             71.4 deg, 94.0 Ohm
+iref_loop  63.5 deg                       55.1 deg                        62.9 deg                        56.0 deg
+startup    0.27 and 1.10 us               0.19 and 0.77 us                0.17 and 0.72 us                0.32 and 1.12 us
+ring       8.91, 13.52 MHz, 2.09%, 49.8%  10.27, 16.57 MHz, 2.39%, 50.1%  10.34, 15.48 MHz, 2.07%, 49.6%  8.59, 13.98 MHz, 2.38%, 50.3%
+hc         -66.11 dBc, 391.2 mVpp         -58.69 dBc, 404.9 mVpp          -58.19 dBc, 405.1 mVpp          -65.91 dBc, 387.7 mVpp
+=========  =============================  ==============================  ==============================  =============================
+
+amp_loop gives the phase margin, the loop gain at 1 MHz and the current,
+reg_loop the worse phase margin and abs(Z_out) of its two load states,
+startup the settling after the 10 us and the 2 us ramps, and ring code 2,
+code 29, the largest step and the duty cycle. The thinnest figures are the
+amplifier's 57.4 deg and the 1 to 11 MHz step of 43.2 and 43.5 dB (budget
+43 dB) with bcs passives, and hc's -58.2 dBc there against the -62 dBc aim.
 
 Open points
 -----------
