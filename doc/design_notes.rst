@@ -190,8 +190,8 @@ iref forces VREF across an rppd resistor with a single-stage loop (about
 (bit k one device of w = 2^k um and ng = 2^k, so every finger keeps the
 unit's width and the mismatch scales with area), all of L = 8 um. The ring
 has four current-starved inverters and one starved NAND whose enable is
-VREG, with starve mirrors of L = 4 um and gate-capacitor stage loads of 3.7
-and 7.3 um. lshift is a current-mirror stage with no latch into a restoring
+VREG, with starve mirrors of L = 4 um and gate-capacitor stage loads of 3.6
+and 7.1 um. lshift is a current-mirror stage with no latch into a restoring
 buffer that gives CLK12 on VDD. A small rppd (RTEST) between the resistor
 node and the amplifier input lets iref_loop inject its test current.
 
@@ -241,7 +241,7 @@ Counter and drivers
 
 johnson6 holds six static master-slave flip-flops with an asynchronous
 reset, clocked by one shared buffer pair. D2 comes from a self-correcting
-gate, so any state off the 12-state cycle returns to it within a few clocks.
+gate, so any state off the 12-state cycle returns to it within 19 clocks.
 The gate sits in the D path and adds no clock-to-Q delay.
 
 Each driver channel is a VDD-domain buffer into an inverter on VREG. The
