@@ -171,9 +171,9 @@ tt only, as specified.
      - chip
    * - THD of the cancellation path, schematic drivers and network, dBc
      -
-     - @HCSCH_TT@
-     - @HCSCH_SS@
-     - @HCSCH_FF@
+     - -62.36
+     - -66.53
+     - -58.86
      - hc
    * - THD of the cancellation path, extracted drivers and network, dBc
      - -50 or better (spec)

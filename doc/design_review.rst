@@ -86,8 +86,8 @@ so, together with the part that will provide it.
      - Misses the CI time aim
      - Circuit faults aim at amp_loop, reg_loop, iref_loop, startup or hc.
      - The circuit faults aim at amp_loop (amp_cc_half) and at the model row
-       at tt (dff_output_narrow), the layout faults at rnet and hc, the logic
-       fault at the logic bench. CI prints every run's Newton iterations, and
+       at tt (dff_pullup_narrow, ldo_feedforward_small), the layout faults at
+       rnet and hc, the logic fault at the logic bench. CI prints every run's Newton iterations, and
        the README records them with the wall time.
    * - 9
      - RST_N released as soon as VDD and VREF settle lets the first window

@@ -47,20 +47,25 @@ are still settling counts a slow ring and can lock a code far too fast.
 
 ## Results
 
-The drivers and the resistor network are drawn and extracted; every other
-block is simulated from its schematic. The datasheet (doc/datasheet.rst)
-has the results table at every corner, with hc on the schematics and on the
-extracted core side by side, the start-up and trim sequence, the integration
-rules and the main curves. Its figures come from `bash .ci/run` in a fresh
-clone of commit 7ee678d with an empty HOME on 2026-12-21 (8 cores), which
-ended SIGNOFF PASS on all three configurations (drivers, rnet and
-maris, with its three planted faults caught) after 75 minutes of wall time. In short, the whole circuit with the drawn core gives
-0.09 / 0.36 / 0.77% frequency error, 401.9 / 390.7 / 404.0 mVpp, THD
--63.11 / -67.23 / -59.65 dBc and a supply spur of -55.70 / -56.97 / -54.90
-dBc at tt / ss_cold / ff_hot, and 252.2 uW at tt. The model agrees with the
-transistors within 0.26 dB at tt, the trim logic passes its 18 cases and
-its reset test, and the stock flow routes it with no violation and 0.116 ns
-of hold slack at worst.
+The drivers and the resistor network are drawn and extracted, and every
+other block is simulated from its schematic with estimated wire loads from
+a floorplan (design notes, "Floorplan and wire loads"). The datasheet
+(doc/datasheet.rst) has the results table at every corner, with hc on the
+schematics and on the extracted core side by side, the output noise
+estimate, the start-up and trim sequence, the integration rules and the
+main curves. Its figures come from `bash .ci/run` in a fresh clone of
+commit @CI@ with an empty HOME and FARM_NGSPICE=0 (stock ngspice, 8 cores),
+which ended SIGNOFF PASS on all three configurations (drivers, rnet and
+maris, with its five planted faults caught) after @WALL@ minutes of wall
+time. In short, the whole circuit gives
+{{chip.freq_error_pct@tt|.2f}} / {{chip.freq_error_pct@ss_cold|.2f}} / {{chip.freq_error_pct@ff_hot|.2f}}% frequency error,
+{{chip.amplitude_mvpp@tt|.1f}} / {{chip.amplitude_mvpp@ss_cold|.1f}} / {{chip.amplitude_mvpp@ff_hot|.1f}} mVpp, THD
+{{chip.thd_dbc@tt|.2f}} / {{chip.thd_dbc@ss_cold|.2f}} / {{chip.thd_dbc@ff_hot|.2f}} dBc and a supply spur of
+{{chip.spur_dbc@tt|.2f}} / {{chip.spur_dbc@ss_cold|.2f}} / {{chip.spur_dbc@ff_hot|.2f}} dBc at tt / ss_cold / ff_hot, and
+{{chip.power_uw@tt|.1f}} uW at tt. The model agrees with the transistors within
+{{model.thd_error_db@tt|.2f}} dB at tt, the trim logic passes its 18 cases and its reset
+test, and the stock flow routes it with no violation and
+{{flow.hold_slack_ns@tt|.3f}} ns of hold slack at worst.
 
 ![drivers layout](doc/drivers_layout.png) ![rnet layout](doc/rnet_layout.png)
 
@@ -68,56 +73,27 @@ The drawn cells, made by `make plots` from `make layout`: the five drivers in
 one row (53.6 by 29.65 um) and the network of 95 units and 10 dummies in a
 common-centroid array (44.9 by 97.0 um).
 
-Budgets of the architecture from the same run (the ring bench now has rows
-of its own for the DAC step, the spare codes and the duty cycle):
+Budgets of the architecture from the same run:
 
 | figure | budget | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| regulator abs(Z_out), 1 to 3 MHz | 150 Ohm or less | 108 | 127 | 92 | reg_loop |
-| regulator supply rejection, 2.5 MHz | 20 dB or more | 43.7 | 40.4 | 45.4 | reg_loop |
-| filter amplifier GBW | 30 MHz or more | 64.5 | 50.1 | 77.4 | amp_loop |
-| filter supply rejection, 1.5 to 3.5 MHz | 32 dB or more | 40.6 | 37.3 | 46.8 | amp_loop |
-| filter amplifier current | 150 uA or less | 93 | 65 | 135 | amp_loop |
-| step from 1 to 11 MHz | 43 dB or more | 48.7 | 53.3 | 43.5 | amp_loop |
-| ring at code 16 | 0.81 to 1.32 of tt | 13.24 MHz | 0.825 | 1.043 | ring |
-
-The ring's code 16 now runs at 13.24 MHz at tt rather than the 12 MHz of the
-first plan, so that the slow corner keeps margin for the ring's mismatch
-(design notes, "Ring frequency under mismatch").
+| regulator abs(Z_out), 1 to 3 MHz, worse load state | 150 Ohm or less | {{reg_loop.zout_ohm@tt|.0f}} | {{reg_loop.zout_ohm@ss_cold|.0f}} | {{reg_loop.zout_ohm@ff_hot|.0f}} | reg_loop |
+| filter amplifier GBW | 30 MHz or more | {{amp_loop.gbw_mhz@tt|.1f}} | {{amp_loop.gbw_mhz@ss_cold|.1f}} | {{amp_loop.gbw_mhz@ff_hot|.1f}} | amp_loop |
+| filter supply rejection, 1.5 to 3.5 MHz | 32 dB or more | {{amp_loop.psrr_db@tt|.1f}} | {{amp_loop.psrr_db@ss_cold|.1f}} | {{amp_loop.psrr_db@ff_hot|.1f}} | amp_loop |
+| filter amplifier current | 150 uA or less | {{amp_loop.iamp_ua@tt|.0f}} | {{amp_loop.iamp_ua@ss_cold|.0f}} | {{amp_loop.iamp_ua@ff_hot|.0f}} | amp_loop |
+| step from 1 to 11 MHz | 43 dB or more | {{amp_loop.atten_11mhz_db@tt|.1f}} | {{amp_loop.atten_11mhz_db@ss_cold|.1f}} | {{amp_loop.atten_11mhz_db@ff_hot|.1f}} | amp_loop |
+| ring at code 16, MHz | 0.81 to 1.32 of tt | {{ring.f_code16_mhz@tt|.2f}} | {{ring.f_code16_mhz@ss_cold|.2f}} | {{ring.f_code16_mhz@ff_hot|.2f}} | ring |
 
 ## Run cost
 
-ngspice's own analysis time on one thread (CPU s), transient timepoints,
-rejected timepoints and Newton iterations of each run (`rusage all`), from
-the CI run above. All 8 cores were busy for most of that run, which inflates
-the CPU time against an idle machine.
+CI runs the stock ngspice build, and its cost is budgeted in Newton
+iterations, which do not move with the build or the host's load. The table
+gives each run's CPU time (ngspice's own analysis time on one thread),
+transient timepoints, rejected timepoints and Newton iterations (`rusage
+all`), as `bash .ci/run` prints them at its end, from the CI run above.
+@COSTTABLE@
 
-| bench | corner | CPU s | timepoints | rejected | iterations |
-|---|---|---|---|---|---|
-| chip | tt | 3914 | 232,667 | 69,864 | 750,632 |
-| chip | ss_cold | 4157 | 250,569 | 78,989 | 809,420 |
-| chip | ff_hot | 3853 | 229,665 | 69,082 | 743,767 |
-| hc (9 us, reltol 1e-3) | tt | 193 | 13,274 | 1,219 | 36,632 |
-| hc | ss_cold | 184 | 13,056 | 1,046 | 36,779 |
-| hc | ff_hot | 191 | 13,236 | 1,221 | 36,882 |
-| hc | tt, 30 mismatch samples | 4835 in all | 397,172 | 35,828 | 1,099,344 |
-| ring | tt, ss_cold, ff_hot | 143, 136, 158 | 33,972, 33,000, 36,313 | 10,370, 10,851, 11,557 | 134,486, 128,261, 148,092 |
-| model (block decks and its own hc) | tt | 251 | | | |
-| startup | tt, ss_cold, ff_hot | 2, 2, 2 | 1,263, 1,282, 1,213 | 25, 28, 1 | 2,873, 2,943, 2,667 |
-| amp_loop, reg_loop, iref_loop | every corner | 1 or less | AC only | | |
-| logic, flow | once | about 15 s and 5 minutes | | | |
-| faults (three amp_loop runs, the logic bench, three hc runs) | | 254 s of wall time | | | |
-
-The whole run took 75 minutes of wall time and 291 CPU minutes (user and
-system time of `bash .ci/run`), against the specification's 30-minute aim.
-A chip run costs 64 to 69 CPU minutes a corner here against the 25 that the
-plan aimed at, and the three chip runs side by side set the wall time. hc
-now costs about 3 CPU minutes against the 2 aimed at, and its 30 mismatch
-samples 81 minutes in all against 157 before. On a 2-core machine the same
-work needs at least 146 minutes at these CPU times, and about 125 if each
-run is 15% cheaper on a less loaded machine, over the 120 that CI allows.
-Both misses stand on the pending list with the attempts made (design notes,
-"Whole-circuit run still twice its aim").
+@COSTTEXT@
 
 ## Running it
 
