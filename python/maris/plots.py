@@ -15,21 +15,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import measure, spectrum
+from . import measure, results, spectrum
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-FIGURE = re.compile(r"^\s*([a-z0-9_]+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
 def printed_figures(log):
-    """Every `name = value` line that a bench printed into its run log."""
-    figures = {}
-    with open(log, errors="replace") as handle:
-        for line in handle:
-            match = FIGURE.match(line)
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-    return figures
+    """Every figure of one run, from its deck's run log and its post script's log."""
+    return {name: float(value) for name, value in results.run_figures(log).items()}
 
 
 def row_values(spec_dir):
