@@ -100,6 +100,16 @@ def test_runs_without_usage_never_count_as_zero(tmp_path, capsys):
     assert out.strip().splitlines()[-1].endswith("no usage in runs of chip, logic")
 
 
+def test_usage_of_two_transients_adds_up(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(USAGE_LOG.format(iterations=21336, timepoints=5425, seconds=30)
+                   + "reset\n" + USAGE_LOG.format(iterations=29408, timepoints=7404, seconds=54))
+    usage = results.run_usage(log)
+    assert usage["iterations"] == 50744
+    assert usage["timepoints"] == 12829
+    assert usage["seconds"] == 84
+
+
 def test_usage_lines_of_a_cut_log_are_none(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Transient iterations = 100\nTransient timepoints = 10\n")

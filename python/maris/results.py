@@ -24,16 +24,19 @@ USAGE = {
 
 
 def run_usage(log):
-    """The last `rusage all` figures of one run log, or None where it has none."""
+    """The `rusage all` figures of one run log, summed over its transients, or None where it has none.
+
+    A deck that runs several transients with a reset between them (startup)
+    prints one block after each, and each block counts its own transient.
+    """
     with open(log, errors="replace") as handle:
         text = handle.read()
-    usage = {}
-    for name, pattern in USAGE.items():
-        found = re.findall(pattern, text)
-        if not found:
-            return None
-        usage[name] = float(found[-1])
-    return usage
+    found = {name: re.findall(pattern, text) for name, pattern in USAGE.items()}
+    # a block cut short counts as no usage, never as part of a sum
+    counts = {len(values) for values in found.values()}
+    if counts == {0} or len(counts) != 1:
+        return None
+    return {name: sum(float(value) for value in values) for name, values in found.items()}
 
 
 DECK_COST = re.compile(r"^(\w+): seconds ([0-9.eE+-]+), timepoints (\d+), rejected (\d+), "
