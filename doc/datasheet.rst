@@ -88,7 +88,7 @@ Operating conditions
 Results
 -------
 
-Every figure below comes from the CI run of commit @CI@ (``bash .ci/run``
+Every figure below comes from the CI run of commit 5d0d3be (``bash .ci/run``
 in a fresh clone with FARM_NGSPICE=0), except the hc row on schematics,
 which comes from ``signoff sim signoff/maris.toml hc --schematic`` at each
 corner on the same commit. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
@@ -111,63 +111,63 @@ tt only, as specified.
      - Bench
    * - Frequency error after trim, %
      - 4 or less (spec)
-     - {{chip.freq_error_pct@tt|.2f}}
-     - {{chip.freq_error_pct@ss_cold|.2f}}
-     - {{chip.freq_error_pct@ff_hot|.2f}}
+     - 1.30
+     - 0.08
+     - 0.47
      - chip
    * - DONE after RST_N rises, us
      - 30 or less (spec)
-     - {{chip.done_us@tt|.1f}}
-     - {{chip.done_us@ss_cold|.1f}}
-     - {{chip.done_us@ff_hot|.1f}}
+     - 25.5
+     - 25.5
+     - 25.5
      - chip
    * - Trim code chosen
      -
-     - {{chip.trim_code@tt|.0f}}
-     - {{chip.trim_code@ss_cold|.0f}}
-     - {{chip.trim_code@ff_hot|.0f}}
+     - 10
+     - 22
+     - 8
      - chip
    * - Amplitude, mVpp
      - 340 to 460 (spec)
-     - {{chip.amplitude_mvpp@tt|.1f}}
-     - {{chip.amplitude_mvpp@ss_cold|.1f}}
-     - {{chip.amplitude_mvpp@ff_hot|.1f}}
+     - 401.5
+     - 391.2
+     - 404.0
      - chip
    * - THD, harmonics 2 to 13, dBc
      - -50 or better (spec)
-     - {{chip.thd_dbc@tt|.2f}}
-     - {{chip.thd_dbc@ss_cold|.2f}}
-     - {{chip.thd_dbc@ff_hot|.2f}}
+     - -63.33
+     - -67.10
+     - -59.50
      - chip
    * - Supply spur from 30 mVpp at 2.5 MHz, dBc
      - -45 or lower (spec)
-     - {{chip.spur_dbc@tt|.2f}}
-     - {{chip.spur_dbc@ss_cold|.2f}}
-     - {{chip.spur_dbc@ff_hot|.2f}}
+     - -55.56
+     - -57.11
+     - -55.12
      - chip
    * - Power, uW
      - 600 or less (spec)
-     - {{chip.power_uw@tt|.1f}}
+     - 252.5
      -
      -
      - chip
    * - Reset margin after VREG settles, us
      - 0 or more (own)
-     - {{chip.reset_margin_us@tt|.2f}}
-     - {{chip.reset_margin_us@ss_cold|.2f}}
-     - {{chip.reset_margin_us@ff_hot|.2f}}
+     - 2.17
+     - 1.86
+     - 2.39
      - chip
    * - Fourth CLK12 edge from the start of the ramp, us
      - 4 or less (own)
-     - {{chip.clk12_start_us@tt|.2f}}
-     - {{chip.clk12_start_us@ss_cold|.2f}}
-     - {{chip.clk12_start_us@ff_hot|.2f}}
+     - 1.72
+     - 2.22
+     - 1.57
      - chip
    * - Illegal counter states after DONE
      - 0 (own)
-     - {{chip.counter_illegal_states@tt|.0f}}
-     - {{chip.counter_illegal_states@ss_cold|.0f}}
-     - {{chip.counter_illegal_states@ff_hot|.0f}}
+     - 0
+     - 0
+     - 0
      - chip
    * - THD of the cancellation path, schematic drivers and network, dBc
      -
@@ -177,112 +177,112 @@ tt only, as specified.
      - hc
    * - THD of the cancellation path, extracted drivers and network, dBc
      - -50 or better (spec)
-     - {{hc.thd_dbc@tt|.2f}}
-     - {{hc.thd_dbc@ss_cold|.2f}}
-     - {{hc.thd_dbc@ff_hot|.2f}}
+     - -62.13
+     - -66.32
+     - -58.57
      - hc
    * - THD, worst of 30 mismatch samples, dBc
      - -45 or better (spec)
-     - {{hc.thd_dbc@tt_samples|.2f}}
+     - -61.82
      -
      -
      - hc
    * - Filter amplifier phase margin, deg
      - 55 or more (spec)
-     - {{amp_loop.phase_margin_deg@tt|.1f}}
-     - {{amp_loop.phase_margin_deg@ss_cold|.1f}}
-     - {{amp_loop.phase_margin_deg@ff_hot|.1f}}
+     - 63.2
+     - 70.5
+     - 56.5
      - amp_loop
    * - Filter loop gain at 1 MHz, dB
      - 20 or more (own)
-     - {{amp_loop.loop_gain_1mhz_db@tt|.1f}}
-     - {{amp_loop.loop_gain_1mhz_db@ss_cold|.1f}}
-     - {{amp_loop.loop_gain_1mhz_db@ff_hot|.1f}}
+     - 24.9
+     - 20.6
+     - 28.7
      - amp_loop
    * - Regulator phase margin, worst load, deg
      - 45 or more (spec)
-     - {{reg_loop.phase_margin_deg@tt|.1f}}
-     - {{reg_loop.phase_margin_deg@ss_cold|.1f}}
-     - {{reg_loop.phase_margin_deg@ff_hot|.1f}}
+     - 71.8
+     - 72.9
+     - 72.3
      - reg_loop
    * - Regulator abs(Z_out), 1 to 3 MHz, worst load, Ohm
      -
-     - {{reg_loop.zout_ohm@tt|.0f}}
-     - {{reg_loop.zout_ohm@ss_cold|.0f}}
-     - {{reg_loop.zout_ohm@ff_hot|.0f}}
+     - 99
+     - 117
+     - 86
      - reg_loop
    * - Reference loop phase margin, deg
      - 45 or more (spec)
-     - {{iref_loop.phase_margin_deg@tt|.1f}}
-     - {{iref_loop.phase_margin_deg@ss_cold|.1f}}
-     - {{iref_loop.phase_margin_deg@ff_hot|.1f}}
+     - 59.5
+     - 66.7
+     - 51.5
      - iref_loop
    * - Start-up after a 10 us ramp, us
      - 10 or less (spec)
-     - {{startup.settle_us@tt|.3f}}
-     - {{startup.settle_us@ss_cold|.3f}}
-     - {{startup.settle_us@ff_hot|.3f}}
+     - 0.218
+     - 0.381
+     - 0.178
      - startup
    * - Start-up after a 2 us ramp, us
      - 1.5 or less (own)
-     - {{startup.settle_fast_us@tt|.3f}}
-     - {{startup.settle_fast_us@ss_cold|.3f}}
-     - {{startup.settle_fast_us@ff_hot|.3f}}
+     - 0.883
+     - 1.197
+     - 0.651
      - startup
    * - Ring at code 2, MHz
      - below 12 (own)
-     - {{ring.f_code2_mhz@tt|.2f}}
-     - {{ring.f_code2_mhz@ss_cold|.2f}}
-     - {{ring.f_code2_mhz@ff_hot|.2f}}
+     - 10.41
+     - 8.64
+     - 10.53
      - ring
    * - Ring at code 16, MHz
      -
-     - {{ring.f_code16_mhz@tt|.2f}}
-     - {{ring.f_code16_mhz@ss_cold|.2f}}
-     - {{ring.f_code16_mhz@ff_hot|.2f}}
+     - 13.37
+     - 11.02
+     - 13.90
      - ring
    * - Ring at code 29, MHz
      - above 12 (own)
-     - {{ring.f_code29_mhz@tt|.2f}}
-     - {{ring.f_code29_mhz@ss_cold|.2f}}
-     - {{ring.f_code29_mhz@ff_hot|.2f}}
+     - 15.99
+     - 13.14
+     - 16.94
      - ring
    * - Largest DAC step, %
      - 2.5 or less (own)
-     - {{ring.lsb_max_pct@tt|.2f}}
-     - {{ring.lsb_max_pct@ss_cold|.2f}}
-     - {{ring.lsb_max_pct@ff_hot|.2f}}
+     - 2.18
+     - 2.10
+     - 2.40
      - ring
    * - CLK12 duty cycle, %
      - 45 to 55 (own)
-     - {{ring.duty_pct@tt|.1f}}
-     - {{ring.duty_pct@ss_cold|.1f}}
-     - {{ring.duty_pct@ff_hot|.1f}}
+     - 50.3
+     - 49.8
+     - 50.0
      - ring
    * - Model THD against hc, dB
      - 3 or less (spec)
-     - {{model.thd_error_db@tt|.2f}}
+     - 0.26
      -
      -
      - model
    * - Model THD, dBc
-     - @MODEL_THD_LIMIT@ (own)
-     - {{model.model_thd_dbc@tt|.2f}}
+     - -62 or better (own)
+     - -62.39
      -
      -
      - model
    * - Model SFDR, dB
      - 60 or more (spec, stretch)
-     - {{model.sfdr_db@tt|.1f}}
+     - 65.2
      -
      -
      - model
 
-The layout costs @LAYOUT_COST@ dB of THD against the schematics. The trim
+The layout costs 0.2 to 0.3 dB of THD against the schematics. The trim
 logic passes every case of its testbench and its reset test, and the stock
-flow routes it with {{flow.route_violations@tt|.0f}} violations,
-{{flow.setup_slack_ns@tt|.2f}} ns of setup slack and
-{{flow.hold_slack_ns@tt|.3f}} ns of hold slack at the worse of its slow and
+flow routes it with 0 violations,
+18.47 ns of setup slack and
+0.116 ns of hold slack at the worse of its slow and
 fast corners with a 5% derate.
 
 Output noise
@@ -299,11 +299,11 @@ tt, same run).
    * - Figure
      - Estimate at tt
    * - Density at OUT at 1 MHz
-     - @NOISE_DENSITY@
+     - 85.7 nV/sqrt(Hz)
    * - 10 kHz to 5 MHz, and the SNR it gives
-     - @NOISE_5M@
+     - 163.4 uVrms, 58.7 dB
    * - 10 kHz to 100 MHz, and the SNR it gives
-     - @NOISE_100M@
+     - 361.1 uVrms, 51.8 dB
 
 Start-up and trim
 -----------------
@@ -367,12 +367,12 @@ Integration rules
   output common mode, and it sees gate loads only.
 * Without CLK4M the search never starts. DONE stays low, the DAC holds code
   16 and the counter runs at once, so OUT carries an untrimmed sine
-  (code 16 gives {{ring.f_code16_over12@tt}} MHz at tt).
+  (code 16 gives 1.114 MHz at tt).
 * A reset during the search restarts it. A ring that stops during the
   search counts zero edges, so the remaining bits stay set.
 * OUT is specified into 2 pF in parallel with 50 kOhm, and the filter
   loop's stability was shown with that load only (phase margin
-  {{amp_loop.phase_margin_deg@ff_hot|.1f}} degrees at ff_hot, the least of the three corners).
+  56.5 degrees at ff_hot, the least of the three corners).
 
 Curves
 ------

@@ -54,18 +54,18 @@ a floorplan (design notes, "Floorplan and wire loads"). The datasheet
 schematics and on the extracted core side by side, the output noise
 estimate, the start-up and trim sequence, the integration rules and the
 main curves. Its figures come from `bash .ci/run` in a fresh clone of
-commit @CI@ with an empty HOME and FARM_NGSPICE=0 (stock ngspice, 8 cores),
+commit 5d0d3be with an empty HOME and FARM_NGSPICE=0 (stock ngspice, 8 cores),
 which ended SIGNOFF PASS on all three configurations (drivers, rnet and
-maris, with its five planted faults caught) after @WALL@ minutes of wall
+maris, with its five planted faults caught) after 68 minutes of wall
 time. In short, the whole circuit gives
-{{chip.freq_error_pct@tt|.2f}} / {{chip.freq_error_pct@ss_cold|.2f}} / {{chip.freq_error_pct@ff_hot|.2f}}% frequency error,
-{{chip.amplitude_mvpp@tt|.1f}} / {{chip.amplitude_mvpp@ss_cold|.1f}} / {{chip.amplitude_mvpp@ff_hot|.1f}} mVpp, THD
-{{chip.thd_dbc@tt|.2f}} / {{chip.thd_dbc@ss_cold|.2f}} / {{chip.thd_dbc@ff_hot|.2f}} dBc and a supply spur of
-{{chip.spur_dbc@tt|.2f}} / {{chip.spur_dbc@ss_cold|.2f}} / {{chip.spur_dbc@ff_hot|.2f}} dBc at tt / ss_cold / ff_hot, and
-{{chip.power_uw@tt|.1f}} uW at tt. The model agrees with the transistors within
-{{model.thd_error_db@tt|.2f}} dB at tt, the trim logic passes its 18 cases and its reset
+1.30 / 0.08 / 0.47% frequency error,
+401.5 / 391.2 / 404.0 mVpp, THD
+-63.33 / -67.10 / -59.50 dBc and a supply spur of
+-55.56 / -57.11 / -55.12 dBc at tt / ss_cold / ff_hot, and
+252.5 uW at tt. The model agrees with the transistors within
+0.26 dB at tt, the trim logic passes its 18 cases and its reset
 test, and the stock flow routes it with no violation and
-{{flow.hold_slack_ns@tt|.3f}} ns of hold slack at worst.
+0.116 ns of hold slack at worst.
 
 ![drivers layout](doc/drivers_layout.png) ![rnet layout](doc/rnet_layout.png)
 
@@ -77,12 +77,12 @@ Budgets of the architecture from the same run:
 
 | figure | budget | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| regulator abs(Z_out), 1 to 3 MHz, worse load state | 150 Ohm or less | {{reg_loop.zout_ohm@tt|.0f}} | {{reg_loop.zout_ohm@ss_cold|.0f}} | {{reg_loop.zout_ohm@ff_hot|.0f}} | reg_loop |
-| filter amplifier GBW | 30 MHz or more | {{amp_loop.gbw_mhz@tt|.1f}} | {{amp_loop.gbw_mhz@ss_cold|.1f}} | {{amp_loop.gbw_mhz@ff_hot|.1f}} | amp_loop |
-| filter supply rejection, 1.5 to 3.5 MHz | 32 dB or more | {{amp_loop.psrr_db@tt|.1f}} | {{amp_loop.psrr_db@ss_cold|.1f}} | {{amp_loop.psrr_db@ff_hot|.1f}} | amp_loop |
-| filter amplifier current | 150 uA or less | {{amp_loop.iamp_ua@tt|.0f}} | {{amp_loop.iamp_ua@ss_cold|.0f}} | {{amp_loop.iamp_ua@ff_hot|.0f}} | amp_loop |
-| step from 1 to 11 MHz | 43 dB or more | {{amp_loop.atten_11mhz_db@tt|.1f}} | {{amp_loop.atten_11mhz_db@ss_cold|.1f}} | {{amp_loop.atten_11mhz_db@ff_hot|.1f}} | amp_loop |
-| ring at code 16, MHz | 0.81 to 1.32 of tt | {{ring.f_code16_mhz@tt|.2f}} | {{ring.f_code16_mhz@ss_cold|.2f}} | {{ring.f_code16_mhz@ff_hot|.2f}} | ring |
+| regulator abs(Z_out), 1 to 3 MHz, worse load state | 150 Ohm or less | 99 | 117 | 86 | reg_loop |
+| filter amplifier GBW | 30 MHz or more | 64.5 | 50.1 | 77.4 | amp_loop |
+| filter supply rejection, 1.5 to 3.5 MHz | 32 dB or more | 40.6 | 37.3 | 46.8 | amp_loop |
+| filter amplifier current | 150 uA or less | 93 | 65 | 135 | amp_loop |
+| step from 1 to 11 MHz | 43 dB or more | 48.7 | 53.3 | 43.5 | amp_loop |
+| ring at code 16, MHz | 0.81 to 1.32 of tt | 13.37 | 11.02 | 13.90 | ring |
 
 ## Run cost
 
@@ -91,9 +91,46 @@ iterations, which do not move with the build or the host's load. The table
 gives each run's CPU time (ngspice's own analysis time on one thread),
 transient timepoints, rejected timepoints and Newton iterations (`rusage
 all`), as `bash .ci/run` prints them at its end, from the CI run above.
-@COSTTABLE@
 
-@COSTTEXT@
+| bench | corner | CPU s | timepoints | rejected | iterations |
+|---|---|---|---|---|---|
+| chip | tt | 3,471 | 235,001 | 70,537 | 754,009 |
+| chip | ss_cold | 3,655 | 248,517 | 77,018 | 794,330 |
+| chip | ff_hot | 3,411 | 230,351 | 69,615 | 739,707 |
+| hc | tt | 292 | 13,142 | 1,169 | 36,060 |
+| hc | ss_cold | 307 | 13,231 | 1,093 | 37,039 |
+| hc | ff_hot | 303 | 13,184 | 1,206 | 36,368 |
+| hc | tt, 30 mismatch samples | 5,338 | 394,992 | 35,830 | 1,085,159 |
+| ring | tt | 223 | 34,492 | 10,611 | 133,922 |
+| ring | ss_cold | 195 | 33,519 | 11,059 | 128,918 |
+| ring | ff_hot | 164 | 36,377 | 11,536 | 144,802 |
+| startup | tt | 148 | 12,829 | 3,955 | 50,744 |
+| startup | ss_cold | 126 | 11,458 | 3,823 | 44,379 |
+| startup | ff_hot | 223 | 13,537 | 4,192 | 55,188 |
+| model: its hc run | tt | 197 | 13,142 | 1,169 | 36,060 |
+| model: counter deck | tt | 82 | 6,581 | 887 | 18,973 |
+| model: lowpass deck | tt | 1 | 2,530 | 5 | 5,497 |
+| drivers (drivers configuration) | tt | 24 | 3,581 | 263 | 8,860 |
+| drivers (drivers configuration) | ss_cold | 25 | 3,599 | 271 | 9,013 |
+| drivers (drivers configuration) | ff_hot | 28 | 3,575 | 254 | 8,819 |
+| amp_loop, reg_loop, iref_loop, rnet | every corner | 12 or less | AC and operating points only | | |
+| faults (model at tt twice, hc at three corners, amp_loop) | | 555 | 84,073 | 7,591 | 230,696 |
+| logic, flow, logic fault | once | no ngspice | | | |
+
+The whole run took 68 minutes of wall time and 265 CPU minutes (user and
+system time of `bash .ci/run`) on 8 cores, against the specification's
+30-minute aim. It cost 4.36 million Newton iterations against the budget of
+2.5 million: chip 2.29 million (budget 1.35 million), hc with its 30
+mismatch samples 1.19 million (0.75 million), and the ring, model, startup,
+drivers and faults 0.88 million (0.4 million). CI printed 4.29 million,
+because its cost reader then took only the last of startup's two
+transients; the same logs add up to 4.36 million with the reader of commit
+f2f058f. startup now loads the regulator with the drivers, the strings and the
+running ring, which costs 150,311 iterations against about 8,500 before. No
+run pinned to two cores was made of this commit; the last one, on the
+signed-off design (b9f8f64), took 133.6 minutes against the 120 that CI
+allows. Both misses stand on the pending list (design notes, "Whole-circuit
+run still twice its aim").
 
 ## Running it
 
