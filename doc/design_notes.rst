@@ -477,6 +477,19 @@ to 1 in any deck with an A device. Recorded attempts on whole runs at tt:
 ngspice cannot change reltol within a running transient. A release of
 COUNT_RN synchronised to CLK12 is the next attempt.
 
+Run cost read only the last transient
+   CI's cost print took the last ``rusage all`` block of each log, so
+   startup, which runs two transients with a reset between them, was
+   counted at its second one only. The CI run of 5d0d3be printed 4.29
+   million iterations, and the same logs sum to 4.36 million now that each
+   block is added.
+
+Crossings run with the wrong passives and with mismatch samples
+   The first crossings configuration left the passives typical at the two
+   supply crossings, and hc at a crossing also ran its 30 mismatch samples.
+   The supply crossings now keep the passives of their sign-off corner, and
+   the target runs without samples.
+
 Crossings
 ---------
 
