@@ -91,7 +91,8 @@ Results
 Every figure below comes from the CI run of commit 5d0d3be (``bash .ci/run``
 in a fresh clone with FARM_NGSPICE=0), except the hc row on schematics,
 which comes from ``signoff sim signoff/maris.toml hc --schematic`` at each
-corner on the same commit. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
+corner on commit 514a830, whose circuits and benches are those of 5d0d3be
+(session build of ngspice). Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 -20 C, rppd and MIM wcs) and ff_hot (ff, 1.32 V, 85 C, rppd and MIM bcs).
 The drivers and the resistor network are extracted from their layouts in
 every bench, and the other blocks are simulated from their schematics with
