@@ -98,8 +98,7 @@ The drivers and the resistor network are extracted from their layouts in
 every bench, and the other blocks are simulated from their schematics with
 estimated wire loads. A limit marked (spec) is the specification's, one
 marked (own) is a row of our own that CI holds as well, and a figure
-without a limit is printed for the record. A blank cell is a row taken at
-tt only, as specified.
+without a limit is printed for the record.
 
 .. list-table::
    :header-rows: 1
@@ -149,8 +148,8 @@ tt only, as specified.
    * - Power, uW
      - 600 or less (spec)
      - 252.5
-     -
-     -
+     - tt only, as specified
+     - tt only, as specified
      - chip
    * - Reset margin after VREG settles, us
      - 0 or more (own)
@@ -185,8 +184,8 @@ tt only, as specified.
    * - THD, worst of 30 mismatch samples, dBc
      - -45 or better (spec)
      - -61.82
-     -
-     -
+     - tt only, as specified
+     - tt only, as specified
      - hc
    * - Filter amplifier phase margin, deg
      - 55 or more (spec)
@@ -263,20 +262,20 @@ tt only, as specified.
    * - Model THD against hc, dB
      - 3 or less (spec)
      - 0.26
-     -
-     -
+     - tt only, as specified
+     - tt only, as specified
      - model
    * - Model THD, dBc
      - -62 or better (own)
      - -62.39
-     -
-     -
+     - tt only, as with the model agreement
+     - tt only, as with the model agreement
      - model
    * - Model SFDR, dB
      - 60 or more (spec, stretch)
      - 65.2
-     -
-     -
+     - tt only, as specified
+     - tt only, as specified
      - model
 
 The layout costs 0.2 to 0.3 dB of THD against the schematics. The trim
