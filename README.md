@@ -150,7 +150,7 @@ Set up and run the main job, the whole circuit at the typical corner:
     make netlists
     make sim BENCH=chip CORNER=tt
 
-A chip run takes about 55 to 70 CPU minutes on one core (see the run cost above).
+A chip run takes about 57 to 61 CPU minutes on one core with the stock ngspice build (see the run cost above).
 Other targets:
 
 | target | what it does |
