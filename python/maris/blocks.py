@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from .spectrum import WaveformError, read_columns, rising_crossings, time_average
+from .spectrum import WaveformError, falling_crossings, read_columns, rising_crossings, time_average
 
 # ring bench schedule: code 0 until 5.1 us, then each code for 1.1 us
 RING_CODES = (0, 1, 2, 15, 16, 29, 30, 31)
@@ -30,10 +30,6 @@ DRIVERS_LOW_S = (1.8e-6, 1.98e-6)
 STARTUP_RUNNING = {"amp_bias": 0.5e-6, "ldo_bias": 0.5e-6, "ring_current": 1e-6, "regulated": 0.7}
 STARTUP_TOLERANCE = 0.01
 STARTUP_LONGEST_PERIOD_S = 0.5e-6
-
-
-def falling_crossings(time, value, level):
-    return rising_crossings(time, -value, -level)
 
 
 def window_frequency(rises, start, stop, most=6, fewest=4):

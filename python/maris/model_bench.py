@@ -209,13 +209,8 @@ def read_raw(path):
     return {name.lower(): float(re) + 1j * float(im) for name, (re, im) in zip(names, numbers)}
 
 
-def crossings(time, value, level, rising=True):
-    sign = 1 if rising else -1
-    return spectrum.rising_crossings(time, sign * value, sign * level)
-
-
 def one_edge(time, value, level, rising, name):
-    found = crossings(time, value, level, rising)
+    found = (spectrum.rising_crossings if rising else spectrum.falling_crossings)(time, value, level)
     found = found[(found >= WINDOW_S[0]) & (found < WINDOW_S[1])]
     if len(found) != 1:
         raise BenchError(f"counter: {len(found)} {'rising' if rising else 'falling'} edges of {name} in one period")

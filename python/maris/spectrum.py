@@ -66,6 +66,11 @@ def rising_crossings(time, value, level):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def falling_crossings(time, value, level):
+    """Times where value falls through level, linearly interpolated."""
+    return rising_crossings(time, -value, -level)
+
+
 def first_rise(time, value, level):
     """Time of the first rise through level."""
     crossings = rising_crossings(time, value, level)
