@@ -22,7 +22,7 @@ xshift vdd vreg 0 osc clk12 lshift
 xload clk12 0 cap_cmim w=4.47e-6 l=4.47e-6 m=1
 xwires 0 ib_iref pref idac osc clock_wires
 
-* enable at 1 us, code 0 until 5.1 us, then codes 1, 2, 15, 16, 29, 30 and 31 for 1.1 us each
+* enable at 1 us, code 0 until 5.1 us, then codes 1, 2, 15, 16, 29 and 30 for 1.1 us each and 31 to the end
 * Code 0 is held for 4 us more than the others because bias and iref settle slowest at ss_cold.
 * From 1 us on the enable follows VREG, to which the macro ties it.
 vgate gate 0 pwl 0 0 1u 0 1.002u 1
@@ -45,12 +45,15 @@ rt4 t4s t4 1k
 .control
 save v(clk12) v(vreg) i(vsense)
 
-* Cap the step at 2 ns, which carries the tt run past a timestep failure on vdd near 2.2 us.
-tran 1n 12.8u 0 2n
+* Steps may grow to 2 ns, past the 1 ns that ngspice takes from the print step. The
+* frequencies are not converged in the step (code 0 at tt reads 0.1% higher at 1 ns and
+* 0.29% higher at 0.25 ns), so any other limit moves every frequency figure.
+* We stop once code 31 has given its six cycles after 12.0 us.
+tran 1n 12.6u 0 2n
 rusage all
 
 * frequencies, step, duty and ring current: maris.blocks ring
 wrdata clk12.txt v(clk12) i(vsense)
-meas tran vreg_v avg v(vreg) from=5.1u to=12.8u
+meas tran vreg_v avg v(vreg) from=5.1u to=12.6u
 .endc
 .end

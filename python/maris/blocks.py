@@ -12,7 +12,7 @@ import numpy as np
 
 from .spectrum import WaveformError, falling_crossings, read_columns, rising_crossings, time_average
 
-# ring bench schedule: code 0 until 5.1 us, then each code for 1.1 us
+# ring bench schedule: code 0 until 5.1 us, then each code for 1.1 us (the record ends 0.9 us into code 31)
 RING_CODES = (0, 1, 2, 15, 16, 29, 30, 31)
 RING_SETTLE_S = 4e-6
 RING_HOLD_S = 1.1e-6
