@@ -26,7 +26,8 @@ xclkload clk12 0 cap_cmim w=4.47e-6 l=4.47e-6 m=1
 * The enable follows VREG, as in the macro, from ring_on on. The running
 * ring sets the cost of this bench, so on both ramps it starts only 0.5 us
 * before the ramp ends. Its own start then falls closer to the ramp's end
-* than in the macro, where it starts as VREG rises.
+* than in the macro, where it starts as VREG rises. Starting it 0.3 us later
+* already moves settle_us at ss_cold from 0.38 to 0.31 us.
 .param ring_on=9.5u
 vgate gate 0 pwl(0 0 {ring_on+1n} 0 {ring_on+2n} 1)
 ben en 0 v = v(vreg) * v(gate)
@@ -51,6 +52,9 @@ save i(vsense_amp) i(vsense_ldo) i(vsense_ring) v(vreg) v(clk12)
 
 * The locked 10 us ramp, then the 2 us ramp of the chip bench and the
 * integration rule. settle_us and settle_fast_us: maris.blocks startup.
+* Keep both stop times: at ss_cold VREG still creeps up at the end, and the
+* final value is the last ring period's mean, so a record cut to 11.0 us
+* gives a settle_us 0.09 us shorter.
 tran 10n 11.2u 0 50n
 rusage all
 wrdata slow.txt i(vsense_amp) i(vsense_ldo) i(vsense_ring) v(vreg) v(clk12)
