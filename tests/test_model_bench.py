@@ -76,3 +76,35 @@ def test_lowpass_levels_need_vref_and_x(tmp_path):
         model_bench.lowpass_levels(levels)
     levels["v(vref)"] = 0.5499
     assert model_bench.lowpass_levels(levels) == (0.5499, 0.47)
+
+
+def marker_instants(line):
+    """Rise start, fall end and period of a VMARK pulse line."""
+    arguments = line.split("(")[1].rstrip(")").split()
+    delay, rise, fall, width, period = (model_bench.spice_number(a) for a in arguments[2:7])
+    return delay, delay + rise + width + fall, period, min(rise, fall, width)
+
+
+def test_marker_of_the_hc_clock():
+    line = model_bench.clock_marker((2e-6, 130e-12, 90e-12, 41.5567e-9, 83.3333e-9))
+    assert line == "VMARK mark 0 pulse(0 1 2.00013u 13.8822n 13.8822n 13.8823n 83.3333n)"
+
+
+def test_marker_lands_on_the_ends_of_the_clock_edges():
+    delay, rise, fall, width, period = 1e-6, 100e-12, 70e-12, 40e-9, 80e-9
+    start, end, marker_period, shortest = marker_instants(model_bench.clock_marker((delay, rise, fall, width, period)))
+    assert start == pytest.approx(delay + rise, abs=1e-16)
+    assert end == pytest.approx(delay + rise + width + fall, abs=1e-16)
+    assert marker_period == pytest.approx(period, abs=1e-16)
+    assert shortest > 10e-9
+
+
+def test_marker_needs_a_clock_high_for_longer_than_its_edges():
+    with pytest.raises(BenchError):
+        model_bench.clock_marker((1e-6, 1e-9, 1e-9, 0.5e-9, 4e-9))
+
+
+def test_counter_deck_takes_no_marker_from_hc():
+    lines = model_bench.hc_source().splitlines()
+    markers = [line for line in lines if line.split()[0].lower() == "vmark"]
+    assert markers == [model_bench.clock_marker(model_bench.clock_pulse())]

@@ -6,6 +6,8 @@ model counter: phase edges of johnson6 and the drivers into the network
 
 * Supply, reference, bench clock, reset, bias, ldo, counter and drivers are
 * the lines of the hc bench, copied by the command, so both see the same edges.
+* The command adds a breakpoint marker of its own for the ends of the clock's
+* edges.
 .include hc_source.spice
 
 * hc feeds IB_AMP to the lowpass's amplifier, here a diode of the same unit
@@ -27,7 +29,11 @@ VX x 0 dc $LEVEL_VX
 .option klu
 
 .control
-tran 1n 4.1u 0 2n
+* The marker and the clock hold the step fine through every edge, so the cap
+* only sets it between edges. With 10 ns there and the command's marker, the
+* timing errors move by up to 0.6 ps and the model's THD and SFDR by less
+* than a reltol of 1e-5 moves them.
+tran 1n 4.1u 0 10n
 rusage all
 wrdata edges.txt v(q1) v(q2) v(q3) v(q4) v(q5) v(p1) v(p2) v(p3) v(p4) v(p5)
 + v(vreg) v(vdd) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5)

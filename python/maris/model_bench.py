@@ -24,9 +24,12 @@ LOWPASS = os.path.join(ROOT, "spice", "lpf.spice")
 # periods at the end of the hc record over which the hc bench takes THD (its post, --periods)
 HC_PERIODS = 4
 
-# lines of hc that the counter deck shares, by element name
-HC_SOURCE = ("vsup", "rsup", "cbyp", "vrefs", "rref", "vclk", "rclk", "vmark", "rmark",
+# lines of hc that the counter deck shares, by element name; VMARK is made
+# afresh from VCLK (clock_marker)
+HC_SOURCE = ("vsup", "rsup", "cbyp", "vrefs", "rref", "vclk", "rclk", "rmark",
              "vrst", "rrst", "xbias", "xspare", "xldo", "xcount", "xdrivers", "xwires")
+# marker instants are rounded to this, as hc's own numbers are
+MARKER_GRID_S = 1e-13
 
 # One counter period inside the counter deck's run, clear of every clock edge
 WINDOW_S = (2.96e-6, 3.96e-6)
@@ -95,17 +98,17 @@ def hc_lines():
 
 
 def hc_source():
-    """hc's supply, reference, clock, reset, bias, ldo, counter and drivers."""
+    """hc's supply, reference, clock, reset, bias, ldo, counter and drivers, with the counter deck's marker."""
     chosen = [line for line in hc_lines() if line.split() and line.split()[0].lower() in HC_SOURCE]
     names = {line.split()[0].lower() for line in chosen}
     missing = sorted(set(HC_SOURCE) - names)
     if missing:
         raise BenchError(f"hc deck has no {', '.join(missing)}")
-    return "\n".join(chosen) + "\n"
+    return "\n".join(chosen + [clock_marker(clock_pulse())]) + "\n"
 
 
-def clock_period():
-    """Bench clock period from hc's VCLK pulse."""
+def clock_pulse():
+    """Delay, rise, fall, width and period of hc's VCLK pulse."""
     for line in hc_lines():
         fields = line.split()
         if fields and fields[0].lower() == "vclk":
@@ -113,8 +116,37 @@ def clock_period():
             if match:
                 arguments = match.group(1).split()
                 if len(arguments) >= 7:
-                    return spice_number(arguments[6])
+                    return tuple(spice_number(argument) for argument in arguments[2:7])
     raise BenchError("hc deck has no VCLK pulse with a period")
+
+
+def clock_period():
+    """Bench clock period from hc's VCLK pulse."""
+    return clock_pulse()[4]
+
+
+def clock_marker(pulse):
+    """VMARK with breakpoints at the ends of every rise and fall of the clock.
+
+    hc's marker has 1 fs edges, and ngspice cuts the step after a breakpoint
+    to a tenth of the gap to the next one, so each of its edges costs about
+    twenty steps below a picosecond. Here the marker rises, stays and falls in
+    thirds of the clock's high time and fall, so its breakpoints lie at the
+    ends of the clock's edges and some 14 ns apart in between.
+    """
+    delay, rise, fall, width, period = (round(value / MARKER_GRID_S) for value in pulse)
+    span = width + fall
+    third = span // 3
+    if third <= max(rise, fall):
+        raise BenchError("VCLK is high for too short a time to place the marker")
+
+    def text(units):
+        value = units * MARKER_GRID_S
+        scale, suffix = (1e6, "u") if value >= 1e-6 else (1e9, "n")
+        return f"{value * scale:.7f}".rstrip("0").rstrip(".") + suffix
+
+    return (f"VMARK mark 0 pulse(0 1 {text(delay + rise)} {text(third)} {text(third)} "
+            f"{text(span - 2 * third)} {text(period)})")
 
 
 def hc_deck(environment):
