@@ -22,10 +22,12 @@ xshift vdd vreg 0 osc clk12 lshift
 xload clk12 0 cap_cmim w=4.47e-6 l=4.47e-6 m=1
 xwires 0 ib_iref pref idac osc clock_wires
 
-* enable at 1 us, code 0 until 5.1 us, then codes 1, 2, 15, 16, 29 and 30 for 1.1 us each and 31 to the end
-* Code 0 is held for 4 us more than the others because bias and iref settle slowest at ss_cold.
-* From 1 us on the enable follows VREG, to which the macro ties it.
-vgate gate 0 pwl 0 0 1u 0 1.002u 1
+* code 0 until 5.1 us, then codes 1, 2, 15, 16, 29 and 30 for 1.1 us each and 31 to the end
+* Code 0 is held for 4 us more than the others because bias and iref settle slowest
+* at ss_cold. The ring is enabled only at 3.8 us, because its edges set the cost and
+* bias and iref settle the same with it stopped (code 0 at ss_cold moves by 13 ppm).
+* From then on the enable follows VREG, to which the macro ties it.
+vgate gate 0 pwl 0 0 3.8u 0 3.802u 1
 ben en 0 v = v(vreg) * v(gate)
 
 .param hold=1.1u
