@@ -25,7 +25,10 @@ RCLK clks ck 200
 * start accepted one ulp early floors a period short, so the end of that
 * rise is never set as a breakpoint and the next step spans most of the
 * edge. This source puts breakpoints at the ends of every rise and fall.
-VMARK mark 0 pulse(0 1 2.00013u 1f 1f 41.6467n 83.3333n)
+* It is a triangle whose corners are those two instants, because after a
+* breakpoint ngspice cuts the step to a tenth of the gap to the next one,
+* and corners 1 fs apart restarted every edge from 0.1 fs.
+VMARK mark 0 pulse(0 1 2.00013u 41.6467n 41.6866n 0 83.3333n)
 RMARK mark 0 1k
 VRST rsts 0 pwl(0 0 1.9u 0 1.9002u {vdd})
 RRST rsts rn 1k
@@ -54,7 +57,9 @@ CADC out 0 2p
 .option reltol=1e-3
 
 .control
-tran 1n 9u 0 2n
+* Steps are capped at 3 ns. A 5 ns cap moved THD by 0.12 dB at ff_hot, partly
+* in the simulation and partly through the post's linear resampling of OUT.
+tran 1n 9u 0 3n
 rusage all
 let outw = v(out)
 wrdata out.txt outw
