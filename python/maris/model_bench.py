@@ -128,11 +128,11 @@ def clock_period():
 def clock_marker(pulse):
     """VMARK with breakpoints at the ends of every rise and fall of the clock.
 
-    hc's marker has 1 fs edges, and ngspice cuts the step after a breakpoint
-    to a tenth of the gap to the next one, so each of its edges costs about
-    twenty steps below a picosecond. Here the marker rises, stays and falls in
-    thirds of the clock's high time and fall, so its breakpoints lie at the
-    ends of the clock's edges and some 14 ns apart in between.
+    ngspice cuts the step after a breakpoint to a tenth of the gap to the next
+    one, so breakpoints close together cost steps below a picosecond. The
+    marker rises, stays and falls in thirds of the clock's high time and fall,
+    so its breakpoints lie at the ends of the clock's edges and some 14 ns
+    apart in between.
     """
     delay, rise, fall, width, period = (round(value / MARKER_GRID_S) for value in pulse)
     span = width + fall
