@@ -136,6 +136,15 @@ startup never settled on raw samples with the ring running
    cost 124,000 iterations, because the starved stages switch slowly at low
    VREG, so the ring starts 0.5 us before the ramp ends.
 
+startup's settling at ss_cold depends on the record's length
+   VREG is still creeping up at the end of the slow ramp's record at
+   ss_cold, so the settling time is only decided by the record that
+   follows. Cutting the saved records from 11.2 to 11.0 us moved settle_us
+   from 0.3805 to 0.290 us, and starting the ring 0.3 us later moved it to
+   0.3051 us. Both stop times and the ring's start stay as they are, so
+   startup still costs about 50,000 Newton iterations a corner, 93 to 97%
+   of its timepoints while the ring runs.
+
 Filter amplifier and lowpass
 ----------------------------
 
@@ -235,6 +244,26 @@ Ring bench read codes too early and across a change
    six-cycle count ran into the next code below 8.7 MHz, which showed steps
    of 6.3% and 2.63% that did not exist. Code 0 is held 4 us longer, and
    each code is timed over the most whole cycles that end before the change.
+
+Ring frequencies carry about 0.3% of step error
+   With step caps of 2, 1, 0.5 and 0.25 ns, code 0 at tt reads 9.9746,
+   9.9844, 9.9993 and 10.0035 MHz, while the step between codes and the
+   duty cycle move by 0.03 points or less. The absolute frequencies of the
+   ring bench are therefore good to about 0.3%, and any change of the cap
+   moves all of them. The 2 ns of its tran line is no cap at all, because
+   ngspice already limits the step to the 1 ns print step and the fourth
+   argument only lets it grow. The rows on the ring bench (the step, the
+   ends of the range and the duty cycle) have margins far beyond that
+   error.
+
+Ring bench without the ring during the settling
+   The ring now starts at 3.8 us instead of 1 us, because its edges set
+   the cost and bias and iref settle the same without it (code 0 at
+   ss_cold moves by 13 ppm). It saves about 18% of the bench's Newton
+   iterations, and moves the frequencies by at most 0.027%, against 0.008%
+   for a change of the print step alone. Shorter holds per code would save
+   more, but codes 15 and 29 still drift by 0.1 to 0.2% over the hold while
+   PREF recovers from its dip at the change, so the holds stay.
 
 Counter and drivers
 -------------------
@@ -434,6 +463,32 @@ Put a breakpoint at the end of every bench-clock edge
    is never set as a breakpoint, the next step spans most of the edge, and
    the toggling flip-flop's iterates run off to NaN. hc carries a second
    pulse source (VMARK) whose corners fall on the clock's edges.
+
+Cap the step only where the outputs sit still
+   The drivers bench capped its step at 1 ns. Its pulse edges already set
+   small steps through every edge, so a 10 ns cap halves its Newton
+   iterations (8,860 to 4,766 at tt) and moves the on-resistances by 0.01%
+   or less and one channel's delay mismatch by 0.2 ps, less than a tighter
+   reltol moves it (commit 005245e). The model's counter deck went from a
+   2 ns to a 10 ns cap, 18,973 to 13,836 iterations at tt, with its timing
+   errors within 0.6 ps (commit 338851d).
+
+Keep the marker's breakpoints apart
+   After a breakpoint ngspice cuts the next step to a tenth of the gap to
+   the following one. VMARK first had 1 fs edges, so every clock edge
+   restarted from 0.1 fs and took about 25 extra steps, a third of hc's
+   timepoints. hc's marker is now a triangle whose two corners are the ends
+   of each rise and fall, and the model's counter deck builds a trapezoid
+   from VCLK with the same corners. hc fell from 36,060 to 27,746 Newton
+   iterations at tt with THD within 0.034 dB at every corner, and the 30
+   samples from 1,085,159 to 832,031 (commit 44baac6).
+
+A coarse step in hc stops as the counter switches
+   With the marker fixed, a 10 ns step cap stopped hc at tt with "timestep
+   too small" (trouble with node vdd) just after the clock rise at 6.42 us,
+   and a 5 ns cap moved THD by 0.12 dB at ff_hot. hc keeps a 3 ns cap, which
+   ran through at every corner and in all 30 samples. The stop is the same
+   family as the whole-circuit stops below and is not solved.
 
 Use KLU where the extracted network is simulated, never in .noise
    KLU cuts the fill-in of Magic's body nodes, and it breaks .noise.
