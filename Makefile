@@ -110,6 +110,18 @@ early-reset: netlists layout
 	PYTHONPATH=python python3 -m maris.results record build/signoff/early_reset chip_early_reset \
 	  doc/records/early_reset.txt --commit "$(RECORD_COMMIT)" --command "make early-reset"
 
+# The chip bench with the counter started 1 us after RST_N by a stand-in for
+# the search, at tt, for trying simulator settings; about 116,000 Newton
+# iterations, outside CI
+.PHONY: count-release
+
+build/logic/count_release.vvp: tests/cases/count_release.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -s count_release -o $@ $<
+
+count-release: netlists layout build/logic/count_release.vvp
+	signoff sim tests/cases/count_release.toml chip_count_release --corner tt --out build/signoff/count_release
+
 # One bench at the four crossings that the specification's ranges allow
 # beyond the sign-off corners, without mismatch, outside CI:
 # make crossings BENCH=amp_loop

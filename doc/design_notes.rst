@@ -449,8 +449,8 @@ Simulation rules
 ----------------
 
 Keep reltol at 1e-4 and trtol at 1 wherever the counter runs from CLK12
-   Every coarser setting stopped a whole chip run as a counter flip-flop
-   switched (see "Whole-circuit run still twice its aim"). A deck without
+   Every coarser setting tried so far stopped a whole chip run while the
+   counter ran (see "Whole-circuit run still twice its aim"). A deck without
    XSPICE devices runs at trtol = 7 unless told otherwise, and the power
    split deck above stopped at 4.72 us that way, 1.7 us after the counter
    started. hc runs at reltol = 1e-3, because its bench clock carries the
@@ -517,10 +517,14 @@ Whole-circuit run still twice its aim
 -------------------------------------
 
 A chip corner costs about 750,000 Newton iterations, against the 450,000 of
-the CI budget. About 87% of the time is device evaluation, and the ring's
-edges set about 5,600 timepoints a microsecond, so the idle counter and
-filter cost as much during the search as later. XSPICE lowers trtol from 7
-to 1 in any deck with an A device. Recorded attempts on whole runs at tt:
+the CI budget. The ring's edges set the cost. With trtol at 1, which XSPICE
+forces in any deck with an A device, chip takes about 4,500 accepted
+timepoints a microsecond while only the ring runs (about 340 a ring
+period, median step 52 ps), and 5,100 once the counter, drivers and
+filter switch (tt run of commit 7e22e1a on the session build, 754,009
+iterations, the same count as CI's stock build). The search is 72% of the
+timepoints, the 5 us before it 10% and the 6.1 us after DONE 19%.
+Recorded attempts, each on whole runs at tt unless said otherwise:
 
 1. xtrtol = 7 ran the search but stopped at 34.21 us as a counter
    flip-flop toggled on a CLK12 edge that has no breakpoint.
@@ -528,9 +532,53 @@ to 1 in any deck with an A device. Recorded attempts on whole runs at tt:
    250 ns after RST_N in which COUNT_RN is released asynchronously to CLK12.
 3. xtrtol = 2 ran through (636,150 against 759,981 iterations, THD within
    0.1 dB) but saved only 16%.
+4. On the present counter, reltol = 1e-3 passed the release after RST_N
+   and stopped at 30.72 us, 220 ns after DONE had released COUNT_RN, at
+   about 345,000 iterations.
+5. A short reproduction (tests/cases/chip_count_release.sp): the chip deck
+   with the trim logic replaced by a stand-in that sets code 10 and
+   releases COUNT_RN 1 us after RST_N reaches
+   the same stops within 40 to 140 ns of the release, in 3 minutes
+   instead of 30. Every stop is "timestep too small ... cause unrecorded"
+   at the smallest step, at a CLK12 edge in the first counter cycles, and
+   the last attempt took over 100 Newton iterations. With xtrtol = 7 and
+   reltol = 1e-3, Q1 and Q2 rose up to 80 ns before their clock edge, with
+   CLK12 low. A rejected step is retried from the state that it reached,
+   and at a 2 ns step a latch's node capacitance is far too weak to pin
+   it, so both states of the latch solve the shorter step too. With the
+   drivers held still the stop remains, and without CLK12 at the logic's
+   bridge it becomes "trouble with node vdd", so the counter itself is
+   the part that stops, not the drivers or the co-simulation. trap ran
+   through but rang by 30 mV from point to point on CLK12.
+6. On the stub, reltol = 3e-4 with xtrtol = 2 ran through at two release
+   phases with flip-flop delays as at 1e-4 (210 to 253 ps) and 36% fewer
+   iterations, where reltol = 3e-4 with xtrtol = 3 stopped. On whole runs
+   the same setting stopped at tt at 31.17 us (670 ns after DONE, about
+   397,000 iterations) and at ss, -20 C, 1.32 V at 5.24 us, as the first
+   CLK4M edge reset the counter again.
 
-ngspice cannot change reltol within a running transient. A release of
-COUNT_RN synchronised to CLK12 is the next attempt.
+On the stub (``make count-release``, chip deck of commit 7e22e1a, session
+build), to 7 us at tt, with COUNT_RN released 1 us or 1.03 us after RST_N:
+
+===============================  ============================  ============
+Setting                          Release 1.000 and 1.030 us    Iterations
+===============================  ============================  ============
+reltol 1e-4, trtol 1 (in use)    runs                          115,942
+reltol 1e-4, xtrtol 3            runs, runs                    90,104
+reltol 2e-4, xtrtol 2            runs                          82,372
+reltol 3e-4, xtrtol 2            runs, runs                    74,448
+reltol 3e-4, xtrtol 3            stops at 6.83 us
+reltol 1e-4, xtrtol 7            stops at 6.13 us, runs        74,832
+reltol 1e-3, trtol 1             stops at 6.09 us
+reltol 1e-3, xtrtol 7            stops at 6.14 and 6.09 us
+===============================  ============================  ============
+
+ngspice cannot change reltol or trtol within a running transient, so the
+search, which runs with the counter held in reset and never stopped at any
+setting, cannot run coarser than the cycles after DONE. A release of
+COUNT_RN synchronised to CLK12 would remove the short run of the counter
+between RST_N and the first CLK4M edge, but the stops after DONE come many
+cycles after the release. chip keeps reltol = 1e-4 and trtol = 1.
 
 Run cost read only the last transient
    CI's cost print took the last ``rusage all`` block of each log, so
