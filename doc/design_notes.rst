@@ -543,9 +543,12 @@ Recorded attempts, each on whole runs at tt unless said otherwise:
    at the smallest step, at a CLK12 edge in the first counter cycles, and
    the last attempt took over 100 Newton iterations. With xtrtol = 7 and
    reltol = 1e-3, Q1 and Q2 rose up to 80 ns before their clock edge, with
-   CLK12 low. A rejected step is retried from the state that it reached,
-   and at a 2 ns step a latch's node capacitance is far too weak to pin
-   it, so both states of the latch solve the shorter step too. With the
+   CLK12 low. ngspice's transient loop (read in an older version of its
+   source, not in 45) retries a rejected step from the state that the
+   rejected step reached, and at a 2 ns step a latch's node capacitance is
+   far too weak to pin it, so both states of the latch solve the shorter
+   step too. That explains the early edges, and is our reading, not a
+   traced run. With the
    drivers held still the stop remains, and without CLK12 at the logic's
    bridge it becomes "trouble with node vdd", so the counter itself is
    the part that stops, not the drivers or the co-simulation. trap ran
