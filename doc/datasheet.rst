@@ -88,11 +88,11 @@ Operating conditions
 Results
 -------
 
-Every figure below comes from the CI run of commit 5d0d3be (``bash .ci/run``
-in a fresh clone with FARM_NGSPICE=0), except the hc row on schematics,
-which comes from ``signoff sim signoff/maris.toml hc --schematic`` at each
-corner on commit 514a830, whose circuits and benches are those of 5d0d3be
-(session build of ngspice). Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
+Every figure below comes from the CI run of commit f69a4f1 (``bash .ci/run``
+in a fresh clone with FARM_NGSPICE=0, pinned to two cores), except the hc
+row on schematics, which comes from ``signoff sim signoff/maris.toml hc
+--schematic`` at each corner on commit 19be2dd, whose circuits and benches
+are those of f69a4f1 (session build of ngspice). Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 -20 C, rppd and MIM wcs) and ff_hot (ff, 1.32 V, 85 C, rppd and MIM bcs).
 The drivers and the resistor network are extracted from their layouts in
 every bench, and the other blocks are simulated from their schematics with
@@ -171,19 +171,19 @@ without a limit is printed for the record.
      - chip
    * - THD of the cancellation path, schematic drivers and network, dBc
      -
-     - -62.36
-     - -66.53
-     - -58.86
+     - -62.39
+     - -66.56
+     - -58.83
      - hc
    * - THD of the cancellation path, extracted drivers and network, dBc
      - -50 or better (spec)
      - -62.13
-     - -66.32
-     - -58.57
+     - -66.35
+     - -58.54
      - hc
    * - THD, worst of 30 mismatch samples, dBc
      - -45 or better (spec)
-     - -61.82
+     - -61.83
      - tt only, as specified
      - tt only, as specified
      - hc
@@ -231,7 +231,7 @@ without a limit is printed for the record.
      - startup
    * - Ring at code 2, MHz
      - below 12 (own)
-     - 10.41
+     - 10.42
      - 8.64
      - 10.53
      - ring
@@ -239,7 +239,7 @@ without a limit is printed for the record.
      -
      - 13.37
      - 11.02
-     - 13.90
+     - 13.89
      - ring
    * - Ring at code 29, MHz
      - above 12 (own)
@@ -249,9 +249,9 @@ without a limit is printed for the record.
      - ring
    * - Largest DAC step, %
      - 2.5 or less (own)
-     - 2.18
-     - 2.10
-     - 2.40
+     - 2.19
+     - 2.11
+     - 2.39
      - ring
    * - CLK12 duty cycle, %
      - 45 to 55 (own)

@@ -628,11 +628,13 @@ Open points
 -----------
 
 Run cost
-   CI's Newton iterations are over the budget of 2.5 million, and a chip
-   corner costs about 750,000 against 450,000. Both stand on the pending
-   list (chip_runtime, ci_two_cores), with the sums of the last CI run.
-   The real neighbours in startup cost about 50,000 iterations a corner
-   against 2,900 before.
+   The CI run of f69a4f1, pinned to two cores, took 110 minutes and 3.92
+   million Newton iterations, against 100 minutes and 2.5 million. chip is
+   2.29 million of it, and a corner costs about 750,000 against 450,000.
+   Both stand on the pending list (chip_runtime, ci_two_cores). The real
+   neighbours in startup cost about 50,000 iterations a corner against
+   2,900 before. hc's marker triangle and the counter deck's trapezoid
+   solve the same problem twice, and one of them could serve both.
 
 THD at ff_hot
    hc gives -58.6 dBc at ff_hot against the -62 dBc aim. The largest term

@@ -54,10 +54,10 @@ a floorplan (design notes, "Floorplan and wire loads"). The datasheet
 schematics and on the extracted core side by side, the output noise
 estimate, the start-up and trim sequence, the integration rules and the
 main curves. Its figures come from `bash .ci/run` in a fresh clone of
-commit 5d0d3be with an empty HOME and FARM_NGSPICE=0 (stock ngspice, 8 cores),
-which ended SIGNOFF PASS on all three configurations (drivers, rnet and
-maris, with its five planted faults caught) after 68 minutes of wall
-time. In short, the whole circuit gives
+commit f69a4f1 with an empty HOME and FARM_NGSPICE=0 (stock ngspice),
+pinned to two cores with `taskset -c 0,1`, which ended SIGNOFF PASS on all
+three configurations (drivers, rnet and maris, with its five planted faults
+caught) after 110 minutes of wall time. In short, the whole circuit gives
 1.30 / 0.08 / 0.47% frequency error,
 401.5 / 391.2 / 404.0 mVpp, THD
 -63.33 / -67.10 / -59.50 dBc and a supply spur of
@@ -82,7 +82,7 @@ Budgets of the architecture from the same run:
 | filter supply rejection, 1.5 to 3.5 MHz | 32 dB or more | 40.6 | 37.3 | 46.8 | amp_loop |
 | filter amplifier current | 150 uA or less | 93 | 65 | 135 | amp_loop |
 | step from 1 to 11 MHz | 43 dB or more | 48.7 | 53.3 | 43.5 | amp_loop |
-| ring at code 16, MHz | 0.81 to 1.32 of tt | 13.37 | 11.02 | 13.90 | ring |
+| ring at code 16, MHz | 0.81 to 1.32 of tt | 13.37 | 11.02 | 13.89 | ring |
 
 ## Run cost
 
@@ -94,43 +94,41 @@ all`), as `bash .ci/run` prints them at its end, from the CI run above.
 
 | bench | corner | CPU s | timepoints | rejected | iterations |
 |---|---|---|---|---|---|
-| chip | tt | 3,471 | 235,001 | 70,537 | 754,009 |
-| chip | ss_cold | 3,655 | 248,517 | 77,018 | 794,330 |
-| chip | ff_hot | 3,411 | 230,351 | 69,615 | 739,707 |
-| hc | tt | 292 | 13,142 | 1,169 | 36,060 |
-| hc | ss_cold | 307 | 13,231 | 1,093 | 37,039 |
-| hc | ff_hot | 303 | 13,184 | 1,206 | 36,368 |
-| hc | tt, 30 mismatch samples | 5,338 | 394,992 | 35,830 | 1,085,159 |
-| ring | tt | 223 | 34,492 | 10,611 | 133,922 |
-| ring | ss_cold | 195 | 33,519 | 11,059 | 128,918 |
-| ring | ff_hot | 164 | 36,377 | 11,536 | 144,802 |
-| startup | tt | 148 | 12,829 | 3,955 | 50,744 |
-| startup | ss_cold | 126 | 11,458 | 3,823 | 44,379 |
-| startup | ff_hot | 223 | 13,537 | 4,192 | 55,188 |
-| model: its hc run | tt | 197 | 13,142 | 1,169 | 36,060 |
-| model: counter deck | tt | 82 | 6,581 | 887 | 18,973 |
+| chip | tt | 2,829 | 235,001 | 70,537 | 754,009 |
+| chip | ss_cold | 2,966 | 248,517 | 77,018 | 794,330 |
+| chip | ff_hot | 2,772 | 230,351 | 69,615 | 739,707 |
+| hc | tt | 94 | 8,782 | 1,249 | 27,746 |
+| hc | ss_cold | 94 | 8,780 | 1,118 | 28,605 |
+| hc | ff_hot | 80 | 8,622 | 1,175 | 27,834 |
+| hc | tt, 30 mismatch samples | 2,447 | 263,026 | 37,551 | 832,031 |
+| ring | tt | 86 | 28,672 | 8,408 | 108,311 |
+| ring | ss_cold | 82 | 27,786 | 8,686 | 104,025 |
+| ring | ff_hot | 87 | 30,131 | 9,055 | 117,136 |
+| startup | tt | 98 | 12,829 | 3,955 | 50,744 |
+| startup | ss_cold | 87 | 11,458 | 3,823 | 44,379 |
+| startup | ff_hot | 114 | 13,537 | 4,192 | 55,188 |
+| model: its hc run | tt | 89 | 8,782 | 1,249 | 27,746 |
+| model: counter deck | tt | 39 | 4,267 | 821 | 13,836 |
 | model: lowpass deck | tt | 1 | 2,530 | 5 | 5,497 |
-| drivers (drivers configuration) | tt | 24 | 3,581 | 263 | 8,860 |
-| drivers (drivers configuration) | ss_cold | 25 | 3,599 | 271 | 9,013 |
-| drivers (drivers configuration) | ff_hot | 28 | 3,575 | 254 | 8,819 |
-| amp_loop, reg_loop, iref_loop, rnet | every corner | 12 or less | AC and operating points only | | |
-| faults (model at tt twice, hc at three corners, amp_loop) | | 555 | 84,073 | 7,591 | 230,696 |
+| drivers (drivers configuration) | tt | 4 | 1,521 | 296 | 4,766 |
+| drivers (drivers configuration) | ss_cold | 4 | 1,536 | 295 | 4,866 |
+| drivers (drivers configuration) | ff_hot | 4 | 1,476 | 276 | 4,594 |
+| amp_loop, reg_loop, iref_loop, rnet | every corner | 8 or less | AC and operating points only | | |
+| faults (model at tt twice, hc at three corners, amp_loop) | | 469 | 57,328 | 7,708 | 178,246 |
 | logic, flow, logic fault | once | no ngspice | | | |
 
-The whole run took 68 minutes of wall time and 265 CPU minutes (user and
-system time of `bash .ci/run`) on 8 cores, against the specification's
-30-minute aim. It cost 4.36 million Newton iterations against the budget of
-2.5 million: chip 2.29 million (budget 1.35 million), hc with its 30
-mismatch samples 1.19 million (0.75 million), and the ring, model, startup,
-drivers and faults 0.88 million (0.4 million). CI printed 4.29 million,
-because its cost reader then took only the last of startup's two
-transients; the same logs add up to 4.36 million with the reader of commit
-f2f058f. startup now loads the regulator with the drivers, the strings and the
-running ring, which costs 150,311 iterations against about 8,500 before. No
-run pinned to two cores was made of this commit; the last one, on the
-signed-off design (b9f8f64), took 133.6 minutes against the 120 that CI
-allows. Both misses stand on the pending list (design notes, "Whole-circuit
-run still twice its aim").
+The whole run took 110 minutes of wall time and 218 CPU minutes (user and
+system time of `bash .ci/run`) on two cores, against the 100 minutes that
+the budget allows there and the specification's 30-minute aim. It cost
+3.92 million Newton iterations against the budget of 2.5 million: chip
+2.29 million (budget 1.35 million), hc with its 30 mismatch samples 0.92
+million (0.75 million), and the ring, model, startup, drivers and faults
+0.72 million (0.4 million). Against the CI run of 5d0d3be (4.36 million),
+hc's breakpoint marker, a later start of the ring in the ring bench and
+coarser step caps in the drivers bench and the model's counter deck took
+0.44 million out. chip is unchanged, because every coarser simulator
+setting tried on it stopped while the counter ran. Both misses stand on
+the pending list (design notes, "Whole-circuit run still twice its aim").
 
 ## Running it
 
