@@ -549,10 +549,13 @@ Recorded attempts, each on whole runs at tt unless said otherwise:
    far too weak to pin it, so both states of the latch solve the shorter
    step too. That explains the early edges, and is our reading, not a
    traced run. With the
-   drivers held still the stop remains, and without CLK12 at the logic's
-   bridge it becomes "trouble with node vdd", so the counter itself is
-   the part that stops, not the drivers or the co-simulation. trap ran
-   through but rang by 30 mV from point to point on CLK12.
+   drivers held still, reltol = 1e-3 with xtrtol = 7 still stopped (at
+   6.59 us instead of 6.14 us), while reltol = 1e-4 with xtrtol = 7 ran
+   through where it had stopped with the drivers switching. Without CLK12
+   at the logic's bridge the stop became "trouble with node vdd". So the
+   counter stops on its own at the coarsest setting, the drivers' edges
+   make stops likelier, and the co-simulation is not needed for one. trap
+   ran through but rang by 30 mV from point to point on CLK12.
 6. On the stub, reltol = 3e-4 with xtrtol = 2 ran through at two release
    phases with flip-flop delays as at 1e-4 (210 to 253 ps) and 36% fewer
    iterations, where reltol = 3e-4 with xtrtol = 3 stopped. On whole runs
