@@ -44,8 +44,8 @@ Ports
    * - VREF
      - input
      - 0.55 V
-     - reference, gate loads only; sets VREG (0.88 V), the ring current and
-       the output common mode
+     - reference from a source of 1 kOhm or less, gate loads only; sets
+       VREG (0.88 V), the ring current and the output common mode
    * - CLK4M
      - input
      - VDD logic
@@ -79,7 +79,7 @@ Operating conditions
    * - Temperature
      - -20 to 85 C
    * - VREF
-     - 0.55 V, settled with VDD
+     - 0.55 V from a source of 1 kOhm or less, settled with VDD
    * - Load on OUT
      - 2 pF in parallel with 50 kOhm to VSS
    * - CLK4M
@@ -364,7 +364,9 @@ Integration rules
   search started while the bias and VREG are still settling counts a slow
   ring and can lock a code far too fast.
 * VREF must be a settled 0.55 V. It sets VREG, the ring current and the
-  output common mode, and it sees gate loads only.
+  output common mode, and it sees gate loads only. Supply noise couples
+  into it through the capacitance of those gates, so it must be driven
+  from 1 kOhm or less, as every testbench drives it.
 * Without CLK4M the search never starts. DONE stays low, the DAC holds code
   16 and the counter runs at once, so OUT carries an untrimmed sine
   (code 16 gives 1.114 MHz at tt).

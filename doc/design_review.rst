@@ -229,6 +229,12 @@ so, together with the part that will provide it.
        releases the reset last, with DONE still within 30 us.
      - Not built yet: EN, the startup case that steps EN at full supply,
        and the logic bench cases with EN.
+   * - 21
+     - VREF through 100 kOhm lets the supply tone through its gate loads
+       into OUT, missing the supply-spur row.
+     - Misses supply spur
+     - Datasheet and README require 1 kOhm or less.
+     - Every bench uses 1 kOhm; none runs higher.
 
 The same review checked and found sound: the frequency budget with the new
 codes (worst chosen-code error 2.83% with 0.5% for settling and supply, the

@@ -27,7 +27,7 @@ extracted netlists.
 |---|---|---|---|
 | VDD | supply | 1.08 to 1.32 V | shared with noisy digital logic |
 | VSS | ground | 0 V | |
-| VREF | input | 0.55 V | reference from the bench, gate loads only |
+| VREF | input | 0.55 V | reference from the bench through 1 kOhm or less, gate loads only |
 | CLK4M | input | VDD logic | 4 MHz clock for the trim search |
 | RST_N | input | VDD logic | asynchronous reset, active low; hold it low for at least 3 us after VDD and VREF have settled |
 | OUT | output | 0.60 V ± 0.2 V | sine into the ADC input |
